@@ -1,0 +1,126 @@
+Aubit whole converter, eight mid-code DC inputs with sar_ctrl in d_cosim
+
+* SUPPLIES AND REFERENCES
+* dvdd has its own source so that the logic's current stays out of the analog power.
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vrefh_src vrefh_s 0 {vrefh}
+rrefh vrefh_s vrefh 20
+crefh vrefh 0 100p
+vrefl_src vrefl_s 0 {vrefl}
+rrefl vrefl_s vrefl 20
+crefl vrefl 0 100p
+vcm_src vcm_s 0 {vcm}
+rcm vcm_s vcm 20
+ccm vcm 0 100p
+
+* INPUT
+* Code centres 0.2 V + (code + 0.5) 3.125 mV for codes 5, 250, 42, 213, 85, 171, 127, 128, after a
+* warm-up at code 127. Each level changes 700 ns into its conversion, long after the sampling instant.
+.param lsb = {(vrefh - vrefl)/256}
+.param v0 = {vrefl + 127.5*lsb} v1 = {vrefl + 5.5*lsb} v2 = {vrefl + 250.5*lsb} v3 = {vrefl + 42.5*lsb}
+.param v4 = {vrefl + 213.5*lsb} v5 = {vrefl + 85.5*lsb} v6 = {vrefl + 171.5*lsb} v7 = {vrefl + 127.5*lsb}
+.param v8 = {vrefl + 128.5*lsb}
+vin_src vin_s 0 pwl(0 {v0} 0.7u {v0} 0.71u {v1} 1.7u {v1} 1.71u {v2} 2.7u {v2} 2.71u {v3} 3.7u {v3}
++ 3.71u {v4} 4.7u {v4} 4.71u {v5} 5.7u {v5} 5.71u {v6} 6.7u {v6} 6.71u {v7} 7.7u {v7} 7.71u {v8})
+rin vin_s vin 1k
+
+* CLOCK AND RESET
+* 32 MHz, rising edges at 15.6 ns plus whole periods, released from reset before the second edge.
+vclk clk_s 0 pulse(0 {vdd} 15.625n 0.5n 0.5n 15.125n 31.25n)
+rclk clk_s clk_a 50
+cclk clk_a 0 5f
+vrst rst_a 0 pwl(0 0 35n 0 35.5n {vdd})
+
+.include $ROOT/bench/adc_control.inc
+
+* CONVERTER
+xadc vin vcm vrefh vrefl clk_cmp_a sample_a sample_top_a
++ ref_hi_n7_a ref_hi_n6_a ref_hi_n5_a ref_hi_n4_a ref_hi_n3_a ref_hi_n2_a ref_hi_n1_a ref_hi_n0_a
++ ref_lo8_a ref_lo7_a ref_lo6_a ref_lo5_a ref_lo4_a ref_lo3_a ref_lo2_a ref_lo1_a ref_lo0_a
++ q vdd dvdd 0 sar_adc
+cw_q q 0 5f
+
+.options method=gear reltol=1e-4 interp
+.save v(vin) v(vin_s) v(vrefh_s) v(vrefl_s) v(dvdd) v(valid_a) v(code7_a) v(code6_a) v(code5_a) v(code4_a)
++ v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(xadc.sample_top_a) v(xadc.sample_7) v(xadc.top) v(xadc.hold)
++ v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0)
++ v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd)
++ i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(q)
+
+.control
+tran 0.05n 9.1u
+let half = v(dvdd)[0]/2
+
+* CODES
+* Read each valid conversion's code 5 ns after valid rises, with the input level sampled at its own
+* sampling instant (the fall of sample_top one conversion earlier than valid's count).
+let n = 1
+while n <= 8
+  let fall = n + 1
+  unlet t_valid t_sample in_source in_sampled c7 c6 c5 c4 c3 c2 c1 c0
+  meas tran t_valid when v(valid_a)=$&half rise=$&n
+  meas tran t_sample when v(xadc.sample_top_a)=$&half fall=$&fall
+  let t_read = t_valid + 5n
+  meas tran in_source find v(vin_s) at=$&t_sample
+  meas tran in_sampled find v(vin) at=$&t_sample
+  meas tran c7 find v(code7_a) at=$&t_read
+  meas tran c6 find v(code6_a) at=$&t_read
+  meas tran c5 find v(code5_a) at=$&t_read
+  meas tran c4 find v(code4_a) at=$&t_read
+  meas tran c3 find v(code3_a) at=$&t_read
+  meas tran c2 find v(code2_a) at=$&t_read
+  meas tran c1 find v(code1_a) at=$&t_read
+  meas tran c0 find v(code0_a) at=$&t_read
+  echo "conversion $&n source $&in_source sampled $&in_sampled bits $&c7 $&c6 $&c5 $&c4 $&c3 $&c2 $&c1 $&c0"
+  let n = n + 1
+end
+echo "references $&v(vrefl_s)[0] $&v(vrefh_s)[0]"
+
+* POWER
+* Seven whole conversion periods, between the second and the ninth sampling instants. Each source's
+* average power counts as its magnitude, so the charge that vrefl sinks is paid for as well.
+unlet t_first t_last
+meas tran t_first when v(xadc.sample_top_a)=$&half fall=2
+meas tran t_last when v(xadc.sample_top_a)=$&half fall=9
+meas tran i_vdd avg i(vdd) from=$&t_first to=$&t_last
+meas tran i_refh avg i(vrefh_src) from=$&t_first to=$&t_last
+meas tran i_refl avg i(vrefl_src) from=$&t_first to=$&t_last
+meas tran i_cm avg i(vcm_src) from=$&t_first to=$&t_last
+let p_vdd = abs(i_vdd)*v(vdd)[0]
+let p_refh = abs(i_refh)*v(vrefh_s)[0]
+let p_refl = abs(i_refl)*v(vrefl_s)[0]
+let p_cm = abs(i_cm)*v(vcm_s)[0]
+let power_uw = (p_vdd + p_refh + p_refl + p_cm)*1e6
+echo "supply_uw vdd $&p_vdd refh $&p_refh refl $&p_refl cm $&p_cm"
+echo "power_uw = $&power_uw"
+
+* DRIVER OVERLAPS
+* Buffered controls at their logic threshold, read in the middle of every clock period: a group
+* with both gates on, or any driver on while the sampling gates are on.
+set half_level = $&half
+linearize v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0) v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd) v(xadc.sample_7)
+let half = $half_level
+let both = 0*time
+let driving = 0*time
+foreach k 7 6 5 4 3 2 1 0
+  let p_on = v(xadc.pg$k) lt half
+  let n_on = v(xadc.ng$k) gt half
+  let both = both + p_on*n_on
+  let driving = driving + p_on + n_on
+end
+let driving = driving + (v(xadc.ngd) gt half)
+let sampling = v(xadc.sample_7) gt half
+let faulty = both + driving*sampling
+let overlaps = 0
+let t_mid = 31.25n
+while t_mid < time[length(time)-1]
+  let index = floor((t_mid - time[0])/(time[1] - time[0]) + 0.5)
+  if faulty[index] > 0
+    let overlaps = overlaps + 1
+  end
+  let t_mid = t_mid + 31.25n
+end
+echo "overlaps = $&overlaps"
+.endc
+.end

@@ -1,0 +1,23 @@
+#!/usr/bin/env tclsh
+# Reads the adc bench's log in $SIGNOFF_DIR and prints the code table and the worst code error.
+
+source [file join [file dirname [info script]] adc_measure.tcl]
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "SIGNOFF_DIR is not set"
+    exit 1
+}
+if {[catch {
+    lassign [adc::read_log [file join $env(SIGNOFF_DIR) run.log]] references conversions
+    lassign [adc::compare $references $conversions 8] rows worst
+} message]} {
+    puts stderr "adc code table: $message"
+    exit 1
+}
+
+puts [format "%-10s %-12s %-12s %-8s %-8s %s" conversion source_v sampled_v expected measured error]
+foreach row $rows {
+    lassign $row index source sampled expected measured error
+    puts [format "%-10d %-12.7f %-12.7f %-8d %-8d %d" $index $source $sampled $expected $measured $error]
+}
+puts "code_error_max = $worst"

@@ -1,0 +1,77 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts adc_measure.tcl]
+set cases [file join $here cases]
+
+proc table {name} {
+    lassign [adc::read_log [file join $::cases $name]] references conversions
+    return [adc::compare $references $conversions 8]
+}
+
+# IDEAL CONVERTER
+test ideal-worked-case {6 bits, 0.4 V and 1.4 V references, 0.9 V common mode, 1.0 V in} -body {
+    lassign [adc::ideal 1.0 0.4 1.4 0.9 6] code top
+    list $code [format %.5f $top]
+} -result {38 0.89375}
+
+test ideal-code-centres {each mid-code input gives its own code} -body {
+    set codes {}
+    foreach code {5 250 42 213 85 171 127 128 0 255} {
+        lappend codes [lindex [adc::ideal [expr {0.2 + ($code + 0.5) * 0.003125}] 0.2 1.0 0.6 8] 0]
+    }
+    set codes
+} -result {5 250 42 213 85 171 127 128 0 255}
+
+test ideal-edges {just below and at a code edge} -body {
+    list [lindex [adc::ideal [expr {0.6 - 1e-6}] 0.2 1.0 0.6 8] 0] [lindex [adc::ideal [expr {0.6 + 1e-9}] 0.2 1.0 0.6 8] 0]
+} -result {127 128}
+
+test ideal-top-sign {top plate sits below VCM by the residue} -body {
+    format %.6f [lindex [adc::ideal [expr {0.2 + 5.5 * 0.003125}] 0.2 1.0 0.6 8] 1]
+} -result 0.598438
+
+# CODE TABLE
+test table-exact {exact log gives no error} -body {
+    lindex [table adc_exact.log] 1
+} -result 0
+
+test table-exact-codes {codes read MSB first} -body {
+    set measured {}
+    foreach row [lindex [table adc_exact.log] 0] {
+        lappend measured [lindex $row 4]
+    }
+    set measured
+} -result {5 250 42 213 85 171 127 128}
+
+test table-worst-1-then-2 {worst error picked when the larger comes second} -body {
+    lindex [table adc_errors_1_then_2.log] 1
+} -result 2
+
+test table-worst-2-then-1 {worst error picked when the larger comes first} -body {
+    lindex [table adc_errors_2_then_1.log] 1
+} -result 2
+
+# BROKEN LOGS
+test table-missing-conversion {} -body {
+    table adc_missing_conversion.log
+} -returnCodes error -match glob -result {conversion 5 missing}
+
+test table-undecided-bit {} -body {
+    table adc_undecided_bit.log
+} -returnCodes error -match glob -result {undecided bit level 0.5*}
+
+test table-garbled-line {} -body {
+    table adc_garbled_line.log
+} -returnCodes error -match glob -result {garbled conversion line*}
+
+test table-no-references {} -body {
+    table adc_no_references.log
+} -returnCodes error -match glob -result {no references line*}
+
+test table-no-file {} -body {
+    table adc_not_there.log
+} -returnCodes error -match glob -result {no log at*}
+
+cleanupTests
