@@ -33,6 +33,8 @@ cclk clk_a 0 5f
 vrst rst_a 0 pwl(0 0 35n 0 35.5n {vdd})
 
 .include $ROOT/bench/adc_control.inc
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/sar_core.spice
 
 * CONVERTER
 xadc vin vcm vrefh vrefl clk_cmp_a sample_a sample_top_a
@@ -41,7 +43,7 @@ xadc vin vcm vrefh vrefl clk_cmp_a sample_a sample_top_a
 + q vdd dvdd 0 sar_adc
 cw_q q 0 5f
 
-.options method=gear reltol=1e-4 interp
+.options method=gear reltol=1e-4
 .save v(vin) v(vin_s) v(vrefh_s) v(vrefl_s) v(dvdd) v(valid_a) v(code7_a) v(code6_a) v(code5_a) v(code4_a)
 + v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(xadc.sample_top_a) v(xadc.sample_7) v(xadc.top) v(xadc.hold)
 + v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0)
@@ -49,7 +51,7 @@ cw_q q 0 5f
 + i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(q)
 
 .control
-tran 0.05n 9.1u
+tran 0.5n 9.1u
 let half = v(dvdd)[0]/2
 
 * CODES
@@ -59,7 +61,7 @@ let n = 1
 while n <= 8
   let fall = n + 1
   unlet t_valid t_sample in_source in_sampled c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran t_valid when v(valid_a)=$&half rise=$&n
+  meas tran t_valid when v(valid_a)=0.5 rise=$&n
   meas tran t_sample when v(xadc.sample_top_a)=$&half fall=$&fall
   let t_read = t_valid + 5n
   meas tran in_source find v(vin_s) at=$&t_sample

@@ -3,36 +3,36 @@
 + ref_lo8 ref_lo7 ref_lo6 ref_lo5 ref_lo4 ref_lo3 ref_lo2 ref_lo1 ref_lo0
 + q vdd dvdd vss
 
-* CONTROL BUFFERS ON DVDD
+* CONTROL BUFFERS ON DVDD (output first)
 * One buffer a sampling gate, so that the nine gates open with the same edge.
-xbuf_clk clk_cmp clk_cmp_a dvdd vss sg13g2_buf_1
-xbuf_top sample_top sample_top_a dvdd vss sg13g2_buf_1
-xbuf_s7 sample sample_7 dvdd vss sg13g2_buf_1
-xbuf_s6 sample sample_6 dvdd vss sg13g2_buf_1
-xbuf_s5 sample sample_5 dvdd vss sg13g2_buf_1
-xbuf_s4 sample sample_4 dvdd vss sg13g2_buf_1
-xbuf_s3 sample sample_3 dvdd vss sg13g2_buf_1
-xbuf_s2 sample sample_2 dvdd vss sg13g2_buf_1
-xbuf_s1 sample sample_1 dvdd vss sg13g2_buf_1
-xbuf_s0 sample sample_0 dvdd vss sg13g2_buf_1
-xbuf_sd sample sample_d dvdd vss sg13g2_buf_1
-xbuf_p7 ref_hi_n7 pg7 dvdd vss sg13g2_buf_1
-xbuf_p6 ref_hi_n6 pg6 dvdd vss sg13g2_buf_1
-xbuf_p5 ref_hi_n5 pg5 dvdd vss sg13g2_buf_1
-xbuf_p4 ref_hi_n4 pg4 dvdd vss sg13g2_buf_1
-xbuf_p3 ref_hi_n3 pg3 dvdd vss sg13g2_buf_1
-xbuf_p2 ref_hi_n2 pg2 dvdd vss sg13g2_buf_1
-xbuf_p1 ref_hi_n1 pg1 dvdd vss sg13g2_buf_1
-xbuf_p0 ref_hi_n0 pg0 dvdd vss sg13g2_buf_1
-xbuf_n8 ref_lo8 ngd dvdd vss sg13g2_buf_1
-xbuf_n7 ref_lo7 ng7 dvdd vss sg13g2_buf_1
-xbuf_n6 ref_lo6 ng6 dvdd vss sg13g2_buf_1
-xbuf_n5 ref_lo5 ng5 dvdd vss sg13g2_buf_1
-xbuf_n4 ref_lo4 ng4 dvdd vss sg13g2_buf_1
-xbuf_n3 ref_lo3 ng3 dvdd vss sg13g2_buf_1
-xbuf_n2 ref_lo2 ng2 dvdd vss sg13g2_buf_1
-xbuf_n1 ref_lo1 ng1 dvdd vss sg13g2_buf_1
-xbuf_n0 ref_lo0 ng0 dvdd vss sg13g2_buf_1
+xbuf_clk clk_cmp_a clk_cmp dvdd vss sg13g2_buf_1
+xbuf_top sample_top_a sample_top dvdd vss sg13g2_buf_1
+xbuf_s7 sample_7 sample dvdd vss sg13g2_buf_1
+xbuf_s6 sample_6 sample dvdd vss sg13g2_buf_1
+xbuf_s5 sample_5 sample dvdd vss sg13g2_buf_1
+xbuf_s4 sample_4 sample dvdd vss sg13g2_buf_1
+xbuf_s3 sample_3 sample dvdd vss sg13g2_buf_1
+xbuf_s2 sample_2 sample dvdd vss sg13g2_buf_1
+xbuf_s1 sample_1 sample dvdd vss sg13g2_buf_1
+xbuf_s0 sample_0 sample dvdd vss sg13g2_buf_1
+xbuf_sd sample_d sample dvdd vss sg13g2_buf_1
+xbuf_p7 pg7 ref_hi_n7 dvdd vss sg13g2_buf_1
+xbuf_p6 pg6 ref_hi_n6 dvdd vss sg13g2_buf_1
+xbuf_p5 pg5 ref_hi_n5 dvdd vss sg13g2_buf_1
+xbuf_p4 pg4 ref_hi_n4 dvdd vss sg13g2_buf_1
+xbuf_p3 pg3 ref_hi_n3 dvdd vss sg13g2_buf_1
+xbuf_p2 pg2 ref_hi_n2 dvdd vss sg13g2_buf_1
+xbuf_p1 pg1 ref_hi_n1 dvdd vss sg13g2_buf_1
+xbuf_p0 pg0 ref_hi_n0 dvdd vss sg13g2_buf_1
+xbuf_n8 ngd ref_lo8 dvdd vss sg13g2_buf_1
+xbuf_n7 ng7 ref_lo7 dvdd vss sg13g2_buf_1
+xbuf_n6 ng6 ref_lo6 dvdd vss sg13g2_buf_1
+xbuf_n5 ng5 ref_lo5 dvdd vss sg13g2_buf_1
+xbuf_n4 ng4 ref_lo4 dvdd vss sg13g2_buf_1
+xbuf_n3 ng3 ref_lo3 dvdd vss sg13g2_buf_1
+xbuf_n2 ng2 ref_lo2 dvdd vss sg13g2_buf_1
+xbuf_n1 ng1 ref_lo1 dvdd vss sg13g2_buf_1
+xbuf_n0 ng0 ref_lo0 dvdd vss sg13g2_buf_1
 
 * SAMPLING GATES
 xss7 vin b7 sample_7 vdd vss sample_switch

@@ -1,0 +1,34 @@
+BUILD := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
+CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+
+.PHONY: all cosim check-ctrl synth-ctrl clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its library after a .v source only, and with .sv sources the
+# ngspice-45 script writes a bare ".so". The one library left in the fresh build
+# folder is renamed. The folder must hold no stale headers, which would override
+# the generated port tables.
+$(COSIM_LIB): $(CTRL_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen \
+	  $(addprefix $(CURDIR)/,$(CTRL_RTL)) > vlnggen.log 2>&1
+	built=$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so'); \
+	  test "$$(echo "$$built" | wc -w)" -eq 1 || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }; \
+	  mv "$$built" $@
+
+check-ctrl: $(COSIM_LIB)
+	cd tests/cases && ngspice -b ctrl_cosim.sp > $(CURDIR)/$(BUILD)/ctrl_cosim.log 2>&1; \
+	  status=$$?; cat $(CURDIR)/$(BUILD)/ctrl_cosim.log; test $$status -eq 0
+	grep -q '^ctrl_cosim: PASS' $(BUILD)/ctrl_cosim.log
+
+synth-ctrl:
+	yosys -q -p "read_slang rtl/sar_ctrl.sv; synth -top sar_ctrl; stat"
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB)

@@ -1,0 +1,40 @@
+Aubit top-plate kick during the MSB evaluation at a half-LSB input
+
+* INPUT
+* A warm-up trial and one more at the centre of code 128 leave q low. Trial 3 at the centre of
+* code 127 puts the top plate half an LSB above hold, and is the one measured.
+vin_src vin_s 0 pwl(0 {vrefl + 128.5*(vrefh - vrefl)/256} 1.7u {vrefl + 128.5*(vrefh - vrefl)/256}
++ 1.71u {vrefl + 127.5*(vrefh - vrefl)/256})
+
+.include $ROOT/bench/trials.inc
+.save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(dvdd)
+
+.control
+tran 0.5n 2.56u
+let half = v(dvdd)[0]/2
+let diff = v(xadc.top) - v(xadc.hold)
+
+* PEAK
+* Measured from the top plate as the buffered clock starts to rise at the comparator.
+unlet t_clk top_before diff_before t_low peak_high peak_low t_q diff_decide
+meas tran t_clk when v(xadc.clk_cmp_a)=$&half rise=3
+let t_start = t_clk - 0.3n
+meas tran top_before find v(xadc.top) at=$&t_start
+meas tran diff_before find diff at=$&t_start
+meas tran t_low when v(xadc.clk_cmp_a)=$&half fall=3
+meas tran peak_high max v(xadc.top) from=$&t_clk to=$&t_low
+meas tran peak_low min v(xadc.top) from=$&t_clk to=$&t_low
+let peak_mv = max(abs(peak_high - top_before), abs(peak_low - top_before))*1e3
+echo "peak_mv = $&peak_mv"
+
+* DECISION INSTANT
+* q rises when the trial is read as top above hold; the difference then, less the one before the
+* clock, is the kick that acts as offset.
+meas tran t_q when v(q)=$&half rise=1 from=$&t_clk
+meas tran diff_decide find diff at=$&t_q
+let input_mv = diff_before*1e3
+let decision_kick_mv = (diff_decide - diff_before)*1e3
+echo "input_mv = $&input_mv"
+echo "decision_kick_mv = $&decision_kick_mv"
+.endc
+.end
