@@ -3,9 +3,28 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all cosim check-ctrl synth-ctrl clean
+.PHONY: all cosim cdac sim test check-ctrl check-scripts synth-ctrl clean
 
-all: cosim
+all: cosim cdac
+
+ADC_RUN := $(BUILD)/signoff/sar_adc.sim.adc/spec/adc/tt_1p20V_27C
+
+# The whole converter at typical, with its code table.
+sim: cosim
+	signoff sim signoff/sar_adc.toml adc --corner tt_1p20V_27C
+	@cat $(ADC_RUN)/post.log
+
+test: all check-scripts check-ctrl
+	signoff run signoff/sar_adc.toml
+
+check-scripts:
+	tclsh tests/all.tcl
+
+# The array netlist is generated; this fails when the committed copy is stale.
+cdac:
+	@mkdir -p $(BUILD)
+	tclsh scripts/gen_cdac.tcl $(BUILD)/cdac.spice
+	cmp $(BUILD)/cdac.spice spice/cdac.spice
 
 cosim: $(COSIM_LIB)
 

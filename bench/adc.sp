@@ -48,10 +48,13 @@ cw_q q 0 5f
 + v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(xadc.sample_top_a) v(xadc.sample_7) v(xadc.top) v(xadc.hold)
 + v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0)
 + v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd)
-+ i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(q)
++ i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(q) v(vdd) v(vcm_s)
 
 .control
-tran 0.5n 9.1u
+* The logic's outputs are all low at time zero, which leaves the top plate and hold floating, so
+* there is no operating point. The run starts from zero instead, and the warm-up conversion settles
+* every node and the comparator's latch.
+tran 0.5n 9.1u uic
 let half = v(dvdd)[0]/2
 
 * CODES
@@ -77,7 +80,9 @@ while n <= 8
   echo "conversion $&n source $&in_source sampled $&in_sampled bits $&c7 $&c6 $&c5 $&c4 $&c3 $&c2 $&c1 $&c0"
   let n = n + 1
 end
-echo "references $&v(vrefl_s)[0] $&v(vrefh_s)[0]"
+let ref_low = v(vrefl_s)[0]
+let ref_high = v(vrefh_s)[0]
+echo "references $&ref_low $&ref_high"
 
 * POWER
 * Seven whole conversion periods, between the second and the ninth sampling instants. Each source's
@@ -94,7 +99,11 @@ let p_refh = abs(i_refh)*v(vrefh_s)[0]
 let p_refl = abs(i_refl)*v(vrefl_s)[0]
 let p_cm = abs(i_cm)*v(vcm_s)[0]
 let power_uw = (p_vdd + p_refh + p_refl + p_cm)*1e6
-echo "supply_uw vdd $&p_vdd refh $&p_refh refl $&p_refl cm $&p_cm"
+let p_vdd_uw = p_vdd*1e6
+let p_refh_uw = p_refh*1e6
+let p_refl_uw = p_refl*1e6
+let p_cm_uw = p_cm*1e6
+echo "supply_uw vdd $&p_vdd_uw refh $&p_refh_uw refl $&p_refl_uw cm $&p_cm_uw"
 echo "power_uw = $&power_uw"
 
 * DRIVER OVERLAPS
