@@ -1,0 +1,119 @@
+Aubit StrongARM comparator: input offset on array-sized inputs, coarse and fine ramp
+.options method=gear reltol=1e-4
+.param low=-16m high=16m
+
+* SUPPLIES AND LEVELS
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+vcm_src vcm_s 0 {vcm}
+rcm vcm_s vcm 20
+ccm vcm 0 100p
+
+* BOTTOM-PLATE RAMP
+* The bottom plates return to VREFL plus a slow ramp from low to high over 32 decisions. The
+* first two decisions sit at low and set the SR latch, so every ramp starts from q low.
+vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 1n {vrefl} 2n {vrefl+low} 30n {vrefl+low} 350n {vrefl+high})
+rlevel level_s level 20
+clevel level 0 100p
+
+* CLOCK
+* 100 MHz, so a decision has 5 ns and the inputs settle for 5 ns after reset.
+vclk_src clk_s 0 pulse(0 {vdd} 10n 0.5n 0.5n 4.5n 10n)
+rclk clk_s clk_in 50
+xbuf_clk clk clk_in dvdd 0 sg13g2_buf_1
+
+* TOP PLATE
+* Each group returns through its driver, about 200 Ohm for the MSB and scaled with weight. The
+* top plate and hold take their DC level from VCM through 10 MOhm, open over the run.
+xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
+rb7 b7 level 200
+rb6 b6 level 400
+rb5 b5 level 800
+rb4 b4 level 1.6k
+rb3 b3 level 3.2k
+rb2 b2 level 6.4k
+rb1 b1 level 12.8k
+rb0 b0 level 25.6k
+rbd bd level 25.6k
+rdc_top top vcm 10meg
+
+* HOLD
+xhold hold 0 vcm_hold
+rdc_hold hold vcm 10meg
+
+* COMPARATOR
+xcmp top hold clk q qb vdd 0 strongarm
+
+* NEXT STAGE
+xload_q q_buf q dvdd 0 sg13g2_buf_1
+xload_qb qb_buf qb dvdd 0 sg13g2_buf_1
+
+* ESTIMATED WIRE LOADS
+cw_top top 0 100f
+cw_hold hold 0 30f
+cw_clk clk 0 5f
+cw_q q 0 5f
+cw_qb qb 0 5f
+
+.control
+save v(top) v(hold) v(level) v(q)
+
+* Attenuation from the bottom plates to the input, comparator in reset
+ac lin 1 1meg 1meg
+let gain = mag(v(top) - v(hold)) / mag(v(level))
+set gain = $&gain
+
+* COARSE AND FINE RAMP
+* The coarse ramp steps 1 mV a decision over +-16 mV. The fine ramp then spans the two coarse
+* decisions around the flip with half a coarse step of margin on each side, 0.0625 mV a step.
+* Values pass between the runs as variables, because vectors stay with their own plot.
+set ok = 1
+set span_low = -16e-3
+set span_high = 16e-3
+repeat 2
+  let level_low = $span_low / $gain
+  let level_high = $span_high / $gain
+  alterparam low = $&level_low
+  alterparam high = $&level_high
+  reset
+  tran 50p 355n
+
+  let half = v(vdd)[0] / 2
+  let input = v(top) - v(hold)
+  let t_flip = -1
+  meas tran t_flip when v(q)=$&half rise=1 td=25n
+  if t_flip < 0
+    echo "offset: q never rose, offset outside the ramp"
+    set ok = 0
+    break
+  end
+
+  * Last clock edge before the flip, and the input at it and one edge earlier
+  let edge = floor((t_flip - 10e-9) / 10e-9)
+  if edge < 4
+    echo "offset: q rose at the start of the ramp, offset outside it"
+    set ok = 0
+    break
+  end
+  let t_after = 10e-9 * (edge + 1) - 0.2e-9
+  let t_before = t_after - 10e-9
+  meas tran input_after find input at=$&t_after
+  meas tran input_before find input at=$&t_before
+
+  let step = ($span_high - $span_low) / 32
+  let span_low = input_before - step / 2
+  let span_high = input_after + step / 2
+  set span_low = $&span_low
+  set span_high = $&span_high
+end
+
+if $ok > 0
+  let offset_mv = 500 * (input_before + input_after)
+  let resolution_mv = 1000 * (input_after - input_before)
+  echo "resolution_mv = $&resolution_mv"
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset: offset_mv not printed"
+end
+.endc
+.end

@@ -1,0 +1,151 @@
+StrongARM comparator sizing
+===========================
+
+The comparator (``spice/strongarm.spice``) is an NMOS-input StrongARM latch. While ``clk`` is
+low, four PMOS devices hold both outputs and both internal drain nodes at ``vdd`` and the tail
+is off. When ``clk`` rises the tail pulls the pair's sources down, the drain nodes discharge at
+a rate set by the input difference, and the cross-coupled pairs regenerate. Each output drives a
+minimum inverter, and the two inverters feed a NOR SR latch. ``q`` is high when ``inp`` is above
+``inn``.
+
+The inverter outputs are both low in reset, which a NOR latch takes as hold, so ``q`` and
+``qb`` keep the last decision through reset and ``sar_ctrl`` can read it on any later edge. A
+NAND latch behind the inverters, as first planned, would see both inputs low in reset and force
+``q`` and ``qb`` high, so it would hold nothing.
+
+Sizes
+-----
+
+The subcircuit takes ``wpair``, ``lpair``, ``wtail`` and ``ltail`` for the sweep. The defaults
+are the chosen point.
+
+============================  ==============  =======  ==================================================
+Devices                       W / L (um)      Fingers  Reason
+============================  ==============  =======  ==================================================
+input pair                    6 / 0.5         2        3 um2 a side, 3.2 mV pair sigma, kick 4.7 mV at ff
+tail                          0.15 / 0.6      1        limits the current, so the drains integrate ~1 ns
+NMOS latch pair               2 / 0.2         1        0.4 um2, referred to the input through the pair
+PMOS latch pair               2 / 0.2         1        matched to the NMOS latch
+reset (outputs, drain nodes)  1 / 0.13        1        precharge within the 31 ns reset phase
+output inverters              0.5, 1 / 0.13   1        small equal load on both outputs
+NOR latch                     0.5, 2 / 0.13   1        series PMOS twice the inverter's
+============================  ==============  =======  ==================================================
+
+Every device carries its junction areas (two-finger devices by the kit's rule of a shared
+drain). Wire loads of 1 fF to 2 fF sit on the internal nodes, and the benches add 100 fF on the
+top plate, 30 fF on hold and 5 fF on ``clk``, ``q`` and ``qb``, as in ``sar_core``.
+
+Benches
+-------
+
+All three benches share one fixture. The ``cdac`` array drives ``inp``, with each bottom-plate
+group returned to VREFL through a resistor scaled from 200 Ohm for the MSB group, so every group
+has the same time constant as behind its driver. ``inn`` sits on ``vcm_hold``. Both take their
+DC level from VCM through 10 MOhm, which is open over each run. ``clk`` comes from the bench
+clock through 50 Ohm and a kit ``sg13g2_buf_1``, and ``q`` and ``qb`` each drive a
+``sg13g2_buf_1``. The input difference is set by stepping the bottom-plate level, scaled by the
+attenuation to the top plate that an AC run measures first, and read back from the waveform.
+
+======================  ==============================================  =====================================================================
+Bench                   Figures                                         Method
+======================  ==============================================  =====================================================================
+``offset``              ``offset_mv``                                   ramp of 32 decisions over +-16 mV, then 32 over the two coarse decisions around the flip (0.0625 mV steps), midpoint of the last two inputs
+``decision``            ``time_pos_ns``, ``time_neg_ns``, ``time_ns``   +1.5 mV after a negative decision, then -1.5 mV, from the buffered clock's 50 % point to the later 50 % crossing of ``q`` and ``qb``
+``comparator_kick``     ``peak_mv``, ``decision_kick_mv``               half an LSB of each sign, each after the opposite sign
+======================  ==============================================  =====================================================================
+
+``peak_mv`` is the largest deviation of ``V(inp)`` from its level just before the clock edge,
+between the buffered clock's rising and falling 50 % points, worst of both signs.
+``decision_kick_mv`` is the change of ``V(inp) - V(inn)`` from before the edge to the instant
+that ``q`` and ``qb`` have both crossed, the larger of the two signs. It is taken after the latch
+has decided, so it is not an offset. The offset of the comparator in its array, kick included,
+is what ``offset`` measures.
+
+``tests/comparator_measure.test`` checks the measurement code of the three decks: a 2 mV source
+in series with ``inn`` moves ``offset_mv`` by 2 mV in each direction, an offset beyond the ramp
+prints nothing, a 0.5 mV shift makes each sign in turn the slower one in ``time_ns``, and swapped
+inputs print no time and no kick.
+
+Sizing sweep
+------------
+
+``scripts/comparator_sweep.tcl`` runs every point from copies of the three decks in
+``build/comparator_sweep/POINT/`` (configuration ``sweep.toml`` there), on the schematic. Peaks
+and decision kicks are in mV at tt, ss and ff, the offset sigma is over 40 seeded samples at
+tt, and decision times are in ns.
+
+==========  ===========  ====  ====  ====  =====  =====  =====  ======  ====  ====
+Pair        Tail         Peak  Peak  Peak  Kick   Kick   Kick   Offset  Time  Time
+                         tt    ss    ff    tt     ss     ff     sigma   tt    ss
+==========  ===========  ====  ====  ====  =====  =====  =====  ======  ====  ====
+4 / 0.5     0.15 / 0.6   2.52  1.91  3.27  -0.30  -0.14  -0.39  3.73    2.32  3.15
+6 / 0.5     0.15 / 0.6   3.58  2.68  4.66  -0.37  -0.16  -0.53  3.09    2.34  3.23
+8 / 0.5     0.15 / 0.6   4.63  3.44  6.14  -0.42  -0.27  -0.64  2.71    2.40  3.35
+6 / 0.5     0.5 / 2      5.20  3.55  6.57  -0.37  -0.27  -0.52  3.10    2.38  2.97
+8 / 0.5     8 / 0.13     fail  fail  fail  fail   fail   fail   fail    fail  fail
+==========  ===========  ====  ====  ====  =====  =====  =====  ======  ====  ====
+
+The last point decided both the 1.5 mV and the half-LSB inputs with the wrong sign at every
+corner that was run, so the decision and kick decks printed nothing, and 4 of its 40 offset
+samples tripped outside the ramp.
+
+The peak grows with the pair's gate area, because most of it is the pair's channel charge once
+both drain nodes have reached ground, and the offset falls as the square root of that area.
+The fast corner sets the peak, because the threshold is lowest there. A tail with a large gate
+adds about 2 mV at ff, because its gate pulls the tail node below ground as the clock falls. A
+tail as wide as the pair lets the drain nodes collapse within 0.3 ns, before the top plate has
+recovered from the pair's turn-on charge through the reference drivers, and the comparator then
+reads the transient instead of the input.
+
+We chose the 6 um / 0.5 um pair with the 0.15 um / 0.6 um tail. It keeps the ff peak 1.3 mV
+under the 6 mV limit and the offset sigma under the 3.3 mV aim. The 8 um pair misses the
+kickback limit at ff, and the 4 um pair's offset is too close to the 4 mV limit for a 40-sample
+statistic. The pair's W/L of 12 is below the 16 that the plan set for speed, since the decision
+time at ss is 3.2 ns against the 10 ns limit.
+
+Results at the chosen point
+---------------------------
+
+Configuration ``signoff/wip_comparator.toml``, schematic.
+
+====================  ===================  ===============================  ======================  =======
+Figure                Bench                Corner                           Value                   Limit
+====================  ===================  ===============================  ======================  =======
+``time_ns``           ``decision``         ss_1p08V_m40C                    3.23 ns                 10 ns
+``time_ns``           ``decision``         tt_1p20V_27C                     2.34 ns
+``time_ns``           ``decision``         ff_1p32V_105C                    2.35 ns
+``peak_mv``           ``comparator_kick``  tt_1p20V_27C                     3.58 mV                 6 mV
+``peak_mv``           ``comparator_kick``  ss_1p08V_m40C                    2.68 mV                 6 mV
+``peak_mv``           ``comparator_kick``  ff_1p32V_105C                    4.66 mV                 6 mV
+``decision_kick_mv``  ``comparator_kick``  tt, ss, ff                       -0.37, -0.16, -0.53 mV
+``offset_mv`` sigma   ``offset``           tt_1p20V_27C, 40 samples         3.09 mV                 4 mV
+``offset_mv``         ``offset``           tt, ss, ff, no mismatch          0.29, 0.22, 0.30 mV
+====================  ===================  ===============================  ======================  =======
+
+The 40 samples have a mean of 0.08 mV. Without mismatch the comparator trips about 0.3 mV
+(0.1 LSB) above zero. That systematic part comes from the two inputs' different impedance. The
+top plate returns through the drivers' resistance, while hold is a plain capacitor, so the same
+kick charge moves the top plate further for a moment. A series resistor of about 100 Ohm (the
+drivers' resistance in parallel) between ``vcm_hold`` and ``inn`` matched the two in a trial
+run at ff and cut ``decision_kick_mv`` from -0.54 mV to -0.34 mV. It is not part of the design.
+
+Crossings outside the corners (decision and kick, same configuration, ``--at``):
+
+================================  ========  ========
+Run                               time_ns   peak_mv
+================================  ========  ========
+ff, 1.08 V, 105 C                 2.41      4.44
+ss, 1.32 V, -40 C                 2.52      3.07
+ss, 1.08 V, 105 C                 3.71      3.02
+ff, 1.32 V, -40 C                 1.66      4.44
+================================  ========  ========
+
+Not run
+-------
+
+- A split offset run (input pair alone, latch alone). The 40-sample sigma of 3.09 mV is close
+  to the 3.18 mV that the pair's threshold mismatch alone predicts, which leaves the latch's
+  share within the spread of the statistic.
+- Noise. The decision time and offset are noiseless transient figures.
+- Passives against transistors at the crossings, since ``--at`` moves only supply and
+  temperature.

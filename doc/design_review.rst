@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and arithmetic against the specification,
+and each finding below was worked into the design. The first review gave findings 1 to 9 and the
+second gave cases S1 to S4. The table keeps the failing case, its severity, the fix and the run that
+covers it. Runs are ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER`` unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The comparator's input pair kicks about 10 fC onto the 4.1 pF top plate before it regenerates,
+       while its other input sits on the bench's VCM. The 2.5 mV shift reads every mid-code input one
+       code high.
+     - high
+     - The comparator's reference input sits on vcm_hold, matched to the top plate, sampled by a
+       second cm_switch on the same control, so kick and injection are common mode.
+     - adc bench at the eight mid-code inputs (codes_typical, codes_corners); kickback bench prints
+       the top-minus-hold change at the decision instant (``decision_kick_mv``); decision bench at
+       both signs.
+   * - 2
+     - At ss, 1.08 V and -40 C a transmission gate at 0.6 V has no overdrive on either device, so the
+       top plate cannot be reset to VCM in the track window.
+     - high
+     - cm_switch is an NMOS with a bootstrapped gate (gate-source voltage near vdd at every corner).
+     - switch bench, ``cm_ron_max_kohm`` at every corner; adc bench at ss.
+   * - 3
+     - A 4 um by 1 um pair at ss carries under 1 uA a side and decides in about 20 ns, against 10 ns.
+     - high
+     - The comparator is sized at ss first (pair L of 0.5 um or more, W/L of 16 or more, matching tail,
+       real clock buffer).
+     - decision bench at ss, both signs (decision_time).
+   * - 4
+     - The bottom-plate gates are weak at mid-rail at ss, and a full-scale step between conversions
+       must settle in 406 ns.
+     - high
+     - Gates sized from their worst on-resistance over 0.2 V to 1.0 V at ss. Bodies go to the rails,
+       not to the input (case S1).
+     - switch bench, ``sample_ron_max_kohm`` at every corner; adc bench input order 5, 250, 42, 213,
+       85, 171, 127, 128.
+   * - 5
+     - A kilo-ohm transmission gate on the floating top plate carries 3 fC to 8 fC of channel charge,
+       against 1.27 fC for 0.1 LSB.
+     - medium
+     - Small bootstrapped NMOS, with the identical switch on vcm_hold so its injection is common mode.
+     - switch bench, ``inject_step_mv`` (step of top minus hold when sample_top falls) at every
+       corner.
+   * - 6
+     - With an active-high control reset low, "all off" turns every PMOS on and VREFH fights the input
+       during track.
+     - medium
+     - sar_ctrl drives ref_hi_n active low, and its reset values are set on purpose (sample and
+       sample_top high, ref_hi_n high, ref_lo low, clk_cmp low).
+     - adc bench ``overlaps`` count; the d_cosim check deck of the control logic checks the reset
+       values. The Icarus reset test (logic_reset) is later work and stands in the pending list.
+   * - 7
+     - At ss both StrongARM outputs sag together near the NAND threshold, so q and qb can both go high
+       and a timer stops on the glitch.
+     - medium
+     - Inverters between the StrongARM and its SR latch, and the decision timed to the later of the q
+       and qb transitions.
+     - decision bench fails when q and qb agree after the decision.
+   * - 8
+     - The kickback row is a peak that includes the swing after the decision; used as offset it would
+       shift the model by 1 to 1.6 LSB.
+     - medium
+     - The kickback bench also prints the kick at the decision instant, and the model will take its
+       offset from decision runs at plus and minus half an LSB.
+     - Later work with the model (model_agreement, pending).
+   * - 9
+     - A 4 um2 pair gives 2.8 mV, and a 40-sample sigma spreads by about 11 %, so a fixed seed can
+       cross 4 mV.
+     - medium
+     - Aim for a true sigma of 3.3 mV or less with the latch included.
+     - offset bench, 40 samples at tt (offset_sigma). The split run (pair only, latch only) is later
+       work.
+   * - S1
+     - With the gates' bodies tied to the input, an off NMOS at vin = 0.98 V has its well 0.78 V above
+       a plate driven to 0.2 V, and the input feeds the references through forward-biased junctions.
+     - high
+     - Bodies tied to vss and vdd, gates widened instead.
+     - switch bench, ``off_leak_na`` at vin 0.98 V and 0.22 V with the plate on the opposite
+       reference, every corner.
+   * - S2
+     - Driver resistance multiplies the kick (730 Ohm in series adds about 15 mV), and a kickback bench
+       on sar_core alone leaves the drivers out.
+     - high
+     - Reference drivers sized for 150 Ohm on the MSB group at ss (0.3 ns array time constant). The
+       kickback and decision benches run the whole analog side with its real drivers.
+     - kickback bench (kickback row) and decision bench.
+   * - S3
+     - A decision that moves at the capturing edge could be caught differently by separate flops for
+       ref_hi_n, ref_lo and the code bit, shorting VREFH to VREFL.
+     - medium
+     - One flop a bit (the trial register), with each group's two gates derived from it and a
+       registered enable, changing one gate input at a time.
+     - d_cosim check deck of the control logic (no group with both devices on, no driver on while
+       sampling); adc bench ``overlaps``.
+   * - S4
+     - A decision bench that starts with q already at the answer reads zero, and a NAND latch fed by
+       inverters holds nothing through reset.
+     - medium
+     - Each timed decision follows one of the opposite sign, and the bench checks q before the clock.
+       The latch is a NOR latch after the inverters, which holds through reset.
+     - decision bench at ss.

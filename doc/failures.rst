@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each failure met while building a block, with its cause and fix.
+
+sar_ctrl
+--------
+
+- The first vlnggen build passed ``--top-module sar_ctrl_cosim`` on the command line.
+  ngspice parsed it as one of its own options and rejected it, so Verilator then looked
+  for a source file named after the module and stopped. The option was dropped, because
+  the wrapper is the only top-level module of the two sources and Verilator finds it.
+- With ``.sv`` sources, the vlnggen script of ngspice-45 names the library ``.so`` (a
+  hidden file, empty base name), not ``verilated.so``. The Makefile now builds in a fresh
+  ``build/cosim`` folder and renames the single library it finds there to
+  ``build/sar_ctrl_cosim.so``.
+
+sample_switch and cm_switch
+---------------------------
+
+- The first switch bench stopped at its operating point at ss with "timestep too small".
+  The bench started with sample_top low, which left the top plate and hold with no DC
+  path, and the MSB load of the swept sampling gate had its top plate on a node of its
+  own. sample_top now starts high and opens once to charge the bootstrap capacitors
+  before the measured track window, and the load's top plate sits on VCM. The comparator's
+  output latch, which holds either state in reset, also gets a starting guess
+  (``.nodeset``), because without it the operating point still fell back to a transient
+  one.
+- The first on-resistance sweep of the sampling gate took nine points 0.1 V apart and
+  read 4.80 kOhm at 0.6 V as the worst at ss. The peak lies at 0.58 V (5.18 kOhm),
+  between two points. The gate is static, so it is now swept in DC in 10 mV steps.
+- With 2 fF and 5 fF of estimated wiring and n-well added on the bootstrapped gate and
+  the boosted plate, a 75 fF bootstrap capacitor gave 64 mV less gate drive and 3.76 kOhm
+  instead of 2.97 kOhm at ss, which is steep because the device is near threshold there.
+  The capacitor was raised to 10 um square (152 fF), giving 2.71 kOhm at VCM.
+- Over the whole 0.2 V to 1.0 V sweep at ss the bootstrap stress reaches 1.21 V against
+  vdd 1.08 V above about 0.8 V, because the NMOS that passes base to the gate of the
+  connecting PMOS can no longer pass the level and the cascode takes the rest. The switch
+  works at VCM only, where the stress is exactly vdd at every corner, so this is left as
+  it is and the bench prints both.
+
+strongarm
+---------
+
+- With the tail as wide as the pair (8 um / 0.13 um) the comparator read +1.5 mV as negative
+  at ss (bench decision). Its drain nodes fell within 0.3 ns of the clock edge, while the
+  pair's turn-on charge was still flowing out of the top plate through the reference drivers
+  (a time constant of about 0.4 ns). For that moment the top plate sat 6 mV below hold, which
+  is a plain capacitor. The tail is now a narrow long device (0.15 um / 0.6 um), so the drain
+  nodes integrate for about 1 ns and the decision still takes only 3.2 ns at ss.
+- The pair of the plan (8 um / 0.5 um, W/L 16) kicked the top plate by 8.1 mV at ff with a
+  0.5 um / 2 um tail (bench comparator_kick). About 5.5 mV is the pair's channel charge once
+  both drains reach ground, and about 2 mV came from the long tail's gate pulling the tail
+  node below ground when the clock falls. The pair was cut to 6 um / 0.5 um and the tail to
+  0.15 um / 0.6 um, which gives 4.7 mV at ff.
+- The first offset ramp began at its low end already in the operating point, where the
+  10 MOhm bias resistor holds the top plate at VCM, so every ramp started from 0 mV and the
+  search saw the flip at its first steps. The bottom-plate ramp now starts at VREFL and steps
+  to its low end after the operating point.
+- The decision bench first read 1.498 mV in place of 1.5 mV, because its bottom-plate steps
+  came 14 ns before the clock edge and the 20 Ohm / 100 pF level had not settled. The steps
+  now follow the falling clock edge, about 28 ns before the next decision.
+
+sar_adc and the converter benches
+---------------------------------
+
+- The first kickback run had every buffered control stuck near 0.5 V. The kit's buffer is
+  ``sg13g2_buf_1 X A VDD VSS``, output first, and sar_adc had its pins the other way round. The
+  instances now name the output first, and the section label says so.
+- The adc bench found no operating point. The d_cosim outputs are all low at time zero, which turns
+  every reference PMOS on and leaves the top plate and hold with no DC path. The transient now
+  starts from zero (``uic``), and the warm-up conversion settles the bootstrap capacitors and the
+  comparator's latch before the first counted conversion.
+- A first 1.56 us kickback run took four minutes. A print step of 10 ps caps the internal step at
+  10 ps in ngspice. With a 0.5 ns print step and no interpolation the same run takes five seconds,
+  and the measures read the simulator's own points.
+- The decision bench at ss first reported 1 us. Its first trial came straight after power-up, before
+  the bootstrap capacitors had charged, and left q at the answer of the next trial, so the timed
+  crossing was found a whole trial later. A warm-up trial now comes first, the bench checks q before
+  each timed trial, and the crossing is searched only inside the evaluation window.
+- ``meas ... find`` takes a vector, not an expression, and ``$&v(node)[0]`` prints nothing inside
+  echo. Both are now formed with ``let`` first.

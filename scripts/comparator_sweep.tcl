@@ -1,0 +1,185 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/comparator_sweep.tcl ?POINT ...?   (from the project root)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build comparator_sweep]
+
+# SIZING POINTS
+# name, input pair width and length, tail width and length
+set points {
+    {pair4_tail015   4u 0.5u 0.15u 0.6u}
+    {pair6_tail015   6u 0.5u 0.15u 0.6u}
+    {pair8_tail015   8u 0.5u 0.15u 0.6u}
+    {pair6_tail05    6u 0.5u 0.5u  2u}
+    {pair8_tail8     8u 0.5u 8u    0.13u}
+}
+set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_105C}
+set samples 40
+set jobs 2
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Figures a deck printed as "name = value"; a missing log gives an empty dict.
+proc figures {log} {
+    set result [dict create]
+    if {![file exists $log]} {
+        return $result
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc figure {log name} {
+    set values [figures $log]
+    if {[dict exists $values $name]} {
+        return [dict get $values $name]
+    }
+    return ""
+}
+
+# Sample standard deviation, as the offset row takes it
+proc sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        return ""
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+proc format_figure {value} {
+    if {$value eq ""} {
+        return "missing"
+    }
+    return [format %.2f $value]
+}
+
+# POINT SETUP
+# Each point gets copies of the three decks with the sizes on the comparator instance, and a
+# configuration that names the copies. The product decks and the cell are never touched.
+proc prepare {root directory wpair lpair wtail ltail} {
+    file mkdir $directory
+    set sizes "wpair=$wpair lpair=$lpair wtail=$wtail ltail=$ltail"
+    foreach deck {offset decision comparator_kick} {
+        set text [read_text [file join $root bench $deck.sp]]
+        set count [regsub -line {^(xcmp top hold clk q qb vdd 0 strongarm)\s*$} $text "\\1 $sizes" text]
+        if {$count != 1} {
+            error "bench/$deck.sp: comparator instance not found"
+        }
+        write_text [file join $directory $deck.sp] $text
+    }
+    set relative [string range $directory [expr {[string length $root] + 1}] end]
+    set config [file join $directory sweep.toml]
+    write_text $config [join [list \
+        {include = "signoff/sar_adc.limits.toml"} \
+        {} \
+        {[library]} \
+        {cells = ["strongarm", "cdac", "vcm_hold"]} \
+        {schematic = "spice/{cell}.spice"} \
+        {} \
+        {[[cell]]} \
+        {name = "sg13g2_buf_1"} \
+        {schematic = ""} \
+        {} \
+        {[[bench]]} \
+        {name = "offset"} \
+        "deck = \"$relative/offset.sp\"" \
+        {} \
+        {[[bench]]} \
+        {name = "decision"} \
+        "deck = \"$relative/decision.sp\"" \
+        {} \
+        {[[bench]]} \
+        {name = "comparator_kick"} \
+        "deck = \"$relative/comparator_kick.sp\"" \
+        {}] \n]
+    return $config
+}
+
+proc simulate {config bench corners samples jobs out} {
+    set command [list signoff sim $config $bench --corner [join $corners ,] -j $jobs --out $out]
+    if {$samples ne ""} {
+        lappend command --samples $samples
+    }
+    if {[catch {exec {*}$command 2>@1} message]} {
+        puts stderr "$bench: $message"
+    }
+}
+
+# RUNS
+set selected $argv
+set rows {}
+cd $root
+foreach point $points {
+    lassign $point name wpair lpair wtail ltail
+    if {[llength $selected] > 0 && $name ni $selected} {
+        continue
+    }
+    set directory [file join $out $name]
+    set config [prepare $root $directory $wpair $lpair $wtail $ltail]
+    puts "$name: pair $wpair/$lpair, tail $wtail/$ltail"
+
+    simulate $config comparator_kick $corners "" $jobs [file join $directory kick]
+    simulate $config decision {tt_1p20V_27C ss_1p08V_m40C} "" $jobs [file join $directory decision]
+    simulate $config offset {tt_1p20V_27C} $samples $jobs [file join $directory offset]
+
+    set row [list $name "$wpair/$lpair" "$wtail/$ltail"]
+    foreach corner $corners {
+        lappend row [figure [file join $directory kick spec comparator_kick $corner run.log] peak_mv]
+    }
+    foreach corner $corners {
+        lappend row [figure [file join $directory kick spec comparator_kick $corner run.log] decision_kick_mv]
+    }
+    set offsets {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set log [file join $directory offset spec offset tt_1p20V_27C_sample_$sample run.log]
+        set value [figure $log offset_mv]
+        if {$value ne ""} {
+            lappend offsets $value
+        }
+    }
+    if {[llength $offsets] == $samples} {
+        lappend row [sigma $offsets]
+    } else {
+        puts stderr "$name: [llength $offsets] of $samples offset samples gave a value"
+        lappend row ""
+    }
+    foreach corner {tt_1p20V_27C ss_1p08V_m40C} {
+        lappend row [figure [file join $directory decision spec decision $corner run.log] time_ns]
+    }
+    lappend rows $row
+}
+
+# TABLE
+set header {point pair tail "peak tt" "peak ss" "peak ff" "at decision tt" "at decision ss" "at decision ff" "offset sigma" "time tt" "time ss"}
+set lines [list [join $header " | "]]
+foreach row $rows {
+    set cells [lrange $row 0 2]
+    foreach value [lrange $row 3 end] {
+        lappend cells [format_figure $value]
+    }
+    lappend lines [join $cells " | "]
+}
+set table [join $lines \n]
+write_text [file join $out table.txt] "$table\n"
+puts $table
