@@ -1,150 +1,67 @@
-Aubit StrongARM comparator: decision time at plus and minus 1.5 mV on array-sized inputs
-.options method=gear reltol=1e-4
-.param step=1.6m
+Aubit comparator decision time at plus and minus 1.5 mV on the sampled array
 
-* SUPPLIES AND LEVELS
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {vdd}
-vcm_src vcm_s 0 {vcm}
-rcm vcm_s vcm 20
-ccm vcm 0 100p
+* INPUT
+* Four MSB trials: a warm-up and one more 1.5 mV below the trial level (q low), 1.5 mV above it
+* (q high, timed) and below again (q low, timed), so each timed decision has to overturn the one
+* before it. The warm-up lets the bootstrap capacitors charge from their first idle phase. The step
+* at the input is 1.56 mV, so that at least 1.5 mV reaches the comparator through the array's
+* attenuation by its top-plate parasitic; the bench checks what arrives.
+.param step = 1.56m
+vin_src vin_s 0 pwl(0 {vcm + step} 1.7u {vcm + step} 1.71u {vcm - step} 2.7u {vcm - step}
++ 2.71u {vcm + step})
 
-* BOTTOM-PLATE LEVEL
-* The bottom plates return to VREFL, stepped between decisions to set the input sign. The step
-* is scaled in .control from the measured attenuation to the top plate, so that every decision
-* sees exactly 1.5 mV. Decision 1 presets the latch, 2 is timed at +1.5 mV and 3 at -1.5 mV.
-vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 2n {vrefl} 3n {vrefl-step}
-+ 44n {vrefl-step} 45n {vrefl+step} 106n {vrefl+step} 107n {vrefl-step})
-rlevel level_s level 20
-clevel level 0 100p
-
-* CLOCK
-* 32 MHz conversion clock, so clk_cmp is high for one 31.25 ns cycle and low for the next.
-vclk_src clk_s 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-rclk clk_s clk_in 50
-xbuf_clk clk clk_in dvdd 0 sg13g2_buf_1
-
-* TOP PLATE
-* Each group returns through its driver, about 200 Ohm for the MSB and scaled with weight, so
-* every group has the same time constant. The top plate and hold take their DC level from VCM
-* through 10 MOhm, which is open over the run (44 us).
-xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
-rb7 b7 level 200
-rb6 b6 level 400
-rb5 b5 level 800
-rb4 b4 level 1.6k
-rb3 b3 level 3.2k
-rb2 b2 level 6.4k
-rb1 b1 level 12.8k
-rb0 b0 level 25.6k
-rbd bd level 25.6k
-rdc_top top vcm 10meg
-
-* HOLD
-xhold hold 0 vcm_hold
-rdc_hold hold vcm 10meg
-
-* COMPARATOR
-xcmp top hold clk q qb vdd 0 strongarm
-
-* NEXT STAGE
-xload_q q_buf q dvdd 0 sg13g2_buf_1
-xload_qb qb_buf qb dvdd 0 sg13g2_buf_1
-
-* ESTIMATED WIRE LOADS
-cw_top top 0 100f
-cw_hold hold 0 30f
-cw_clk clk 0 5f
-cw_q q 0 5f
-cw_qb qb 0 5f
+.include $ROOT/bench/trials.inc
+.save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(xadc.qb) v(dvdd)
 
 .control
-save v(top) v(hold) v(level) v(clk) v(q) v(qb)
+tran 0.5n 3.56u
+let half = v(dvdd)[0]/2
+let diff = v(xadc.top) - v(xadc.hold)
+let slowest = 0
+let failures = 0
 
-* Attenuation from the bottom plates to the input, comparator in reset
-ac lin 1 1meg 1meg
-let gain = mag(v(top) - v(hold)) / mag(v(level))
-let step_new = 1.5e-3 / gain
-echo "attenuation = $&gain"
-alterparam step = $&step_new
-reset
+foreach trial 3 4
+  unlet t_clk t_low t_q t_qb q_before q_end qb_end diff_before
+  meas tran t_clk when v(xadc.clk_cmp_a)=$&half rise=$trial
+  meas tran t_low when v(xadc.clk_cmp_a)=$&half fall=$trial
+  let t_start = t_clk - 0.3n
+  meas tran diff_before find diff at=$&t_start
+  meas tran q_before find v(q) at=$&t_start
+  meas tran q_end find v(q) at=$&t_low
+  meas tran qb_end find v(xadc.qb) at=$&t_low
+  meas tran t_q when v(q)=$&half cross=1 from=$&t_clk to=$&t_low
+  meas tran t_qb when v(xadc.qb)=$&half cross=1 from=$&t_clk to=$&t_low
 
-tran 20p 175n
-let half = v(vdd)[0] / 2
-let high = 0.8 * v(vdd)[0]
-let low = 0.2 * v(vdd)[0]
-let ok = 1
-
-* INPUT LEVELS
-let input = v(top) - v(hold)
-meas tran input_pos_v find input at=70n
-meas tran input_neg_v find input at=132n
-let input_pos_mv = input_pos_v * 1000
-let input_neg_mv = input_neg_v * 1000
-echo "input_pos_mv = $&input_pos_mv"
-echo "input_neg_mv = $&input_neg_mv"
-
-* CLOCK EDGES
-let t_clk_pos = -1
-let t_clk_neg = -1
-meas tran t_clk_pos when v(clk)=$&half rise=2
-meas tran t_clk_neg when v(clk)=$&half rise=3
-if t_clk_pos < 0 or t_clk_neg < 0
-  echo "decision: buffered clock edges not found"
-  let ok = 0
-end
-
-* POSITIVE DECISION
-let t_q_pos = -1
-let t_qb_pos = -1
-meas tran t_q_pos when v(q)=$&half rise=1 td=$&t_clk_pos
-meas tran t_qb_pos when v(qb)=$&half fall=1 td=$&t_clk_pos
-meas tran q_pos find v(q) at=100n
-meas tran qb_pos find v(qb) at=100n
-if q_pos < high or qb_pos > low
-  echo "decision: wrong or unresolved output at +1.5 mV (q $&q_pos, qb $&qb_pos)"
-  let ok = 0
-end
-if t_q_pos < t_clk_pos or t_qb_pos < t_clk_pos
-  echo "decision: no q or qb transition at +1.5 mV"
-  let ok = 0
-end
-
-* NEGATIVE DECISION
-let t_q_neg = -1
-let t_qb_neg = -1
-meas tran t_q_neg when v(q)=$&half fall=1 td=$&t_clk_neg
-meas tran t_qb_neg when v(qb)=$&half rise=1 td=$&t_clk_neg
-meas tran q_neg find v(q) at=165n
-meas tran qb_neg find v(qb) at=165n
-if q_neg > low or qb_neg < high
-  echo "decision: wrong or unresolved output at -1.5 mV (q $&q_neg, qb $&qb_neg)"
-  let ok = 0
-end
-if t_q_neg < t_clk_neg or t_qb_neg < t_clk_neg
-  echo "decision: no q or qb transition at -1.5 mV"
-  let ok = 0
-end
-
-* DECISION TIMES
-if ok > 0
-  let time_pos_ns = 1e9 * (t_q_pos - t_clk_pos)
-  if t_qb_pos > t_q_pos
-    let time_pos_ns = 1e9 * (t_qb_pos - t_clk_pos)
+  * SIGN
+  * Trial 3 has the top plate above hold, so q must end high; trial 4 the reverse. Each must start
+  * from the opposite decision, or its time means nothing.
+  let expect_q = ($trial = 3)
+  let got_q = q_end gt half
+  let got_qb = qb_end gt half
+  let had_q = q_before gt half
+  if abs(diff_before) < 1.5m
+    echo "trial $trial: only $&diff_before V between top and hold before the clock"
+    let failures = failures + 1
   end
-  let time_neg_ns = 1e9 * (t_q_neg - t_clk_neg)
-  if t_qb_neg > t_q_neg
-    let time_neg_ns = 1e9 * (t_qb_neg - t_clk_neg)
+  if (got_q ne expect_q) or (got_qb eq got_q) or (had_q eq expect_q)
+    echo "trial $trial: q $&q_before before, q $&q_end and qb $&qb_end after, q expected $&expect_q"
+    let failures = failures + 1
   end
-  let time_ns = time_pos_ns
-  if time_neg_ns > time_pos_ns
-    let time_ns = time_neg_ns
+
+  let later = max(t_q, t_qb) - t_clk
+  let input_mv = diff_before*1e3
+  let time_trial_ns = later*1e9
+  echo "trial $trial input $&input_mv mV decided in $&time_trial_ns ns"
+  if later > slowest
+    let slowest = later
   end
-  echo "time_pos_ns = $&time_pos_ns"
-  echo "time_neg_ns = $&time_neg_ns"
+end
+
+if failures = 0
+  let time_ns = slowest*1e9
   echo "time_ns = $&time_ns"
 else
-  echo "decision: time_ns not printed"
+  echo "no decision time: $&failures trial(s) failed their sign"
 end
 .endc
 .end

@@ -10,6 +10,8 @@ vin_src vin_s 0 pwl(0 {vrefl + 128.5*(vrefh - vrefl)/256} 1.7u {vrefl + 128.5*(v
 .save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(dvdd)
 
 .control
+* A 10 ps step limit moved the ff peak by 0.014 mV (4.49 against 4.48 mV) at 70 times the time,
+* so the simulator's own step control is left to follow the kick.
 tran 0.5n 2.56u
 let half = v(dvdd)[0]/2
 let diff = v(xadc.top) - v(xadc.hold)

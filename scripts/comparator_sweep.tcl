@@ -80,7 +80,7 @@ proc format_figure {value} {
 proc prepare {root directory wpair lpair wtail ltail} {
     file mkdir $directory
     set sizes "wpair=$wpair lpair=$lpair wtail=$wtail ltail=$ltail"
-    foreach deck {offset decision comparator_kick} {
+    foreach deck {offset comparator_decision comparator_kick} {
         set text [read_text [file join $root bench $deck.sp]]
         set count [regsub -line {^(xcmp top hold clk q qb vdd 0 strongarm)\s*$} $text "\\1 $sizes" text]
         if {$count != 1} {
@@ -106,8 +106,8 @@ proc prepare {root directory wpair lpair wtail ltail} {
         "deck = \"$relative/offset.sp\"" \
         {} \
         {[[bench]]} \
-        {name = "decision"} \
-        "deck = \"$relative/decision.sp\"" \
+        {name = "comparator_decision"} \
+        "deck = \"$relative/comparator_decision.sp\"" \
         {} \
         {[[bench]]} \
         {name = "comparator_kick"} \
@@ -140,7 +140,7 @@ foreach point $points {
     puts "$name: pair $wpair/$lpair, tail $wtail/$ltail"
 
     simulate $config comparator_kick $corners "" $jobs [file join $directory kick]
-    simulate $config decision {tt_1p20V_27C ss_1p08V_m40C} "" $jobs [file join $directory decision]
+    simulate $config comparator_decision {tt_1p20V_27C ss_1p08V_m40C} "" $jobs [file join $directory decision]
     simulate $config offset {tt_1p20V_27C} $samples $jobs [file join $directory offset]
 
     set row [list $name "$wpair/$lpair" "$wtail/$ltail"]
@@ -165,7 +165,7 @@ foreach point $points {
         lappend row ""
     }
     foreach corner {tt_1p20V_27C ss_1p08V_m40C} {
-        lappend row [figure [file join $directory decision spec decision $corner run.log] time_ns]
+        lappend row [figure [file join $directory decision spec comparator_decision $corner run.log] time_ns]
     }
     lappend rows $row
 }

@@ -104,14 +104,14 @@ test offset-outside-ramp {an offset beyond the ramp prints no figure} -body {
 } -result missing
 
 # DECISION
-set decision_plain [run_case decision_plain decision $plain]
-set decision_swapped [run_case decision_swapped decision $swapped]
+set decision_plain [run_case decision_plain comparator_decision $plain]
+set decision_swapped [run_case decision_swapped comparator_decision $swapped]
 
 # A 0.5 mV shift on inn leaves 1.0 mV on one sign and 2.0 mV on the other, so each order of
 # slow and fast sign is seen once.
-set decision_pos_slow [run_case decision_pos_slow decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
+set decision_pos_slow [run_case decision_pos_slow comparator_decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc 0.5m}]
-set decision_neg_slow [run_case decision_neg_slow decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
+set decision_neg_slow [run_case decision_neg_slow comparator_decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc -0.5m}]
 
 test decision-both-signs {slower sign is the one printed as time_ns} -body {

@@ -1,61 +1,0 @@
-Aubit comparator decision time at plus and minus 1.5 mV on the sampled array
-
-* INPUT
-* Four MSB trials: a warm-up and one more 1.5 mV below the trial level (q low), 1.5 mV above it
-* (q high, timed) and below again (q low, timed), so each timed decision has to overturn the one
-* before it. The warm-up lets the bootstrap capacitors charge from their first idle phase.
-.param step = 1.5m
-vin_src vin_s 0 pwl(0 {vcm + step} 1.7u {vcm + step} 1.71u {vcm - step} 2.7u {vcm - step}
-+ 2.71u {vcm + step})
-
-.include $ROOT/bench/trials.inc
-.save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(xadc.qb) v(dvdd)
-
-.control
-tran 0.5n 3.56u
-let half = v(dvdd)[0]/2
-let diff = v(xadc.top) - v(xadc.hold)
-let slowest = 0
-let failures = 0
-
-foreach trial 3 4
-  unlet t_clk t_low t_q t_qb q_before q_end qb_end diff_before
-  meas tran t_clk when v(xadc.clk_cmp_a)=$&half rise=$trial
-  meas tran t_low when v(xadc.clk_cmp_a)=$&half fall=$trial
-  let t_start = t_clk - 0.3n
-  meas tran diff_before find diff at=$&t_start
-  meas tran q_before find v(q) at=$&t_start
-  meas tran q_end find v(q) at=$&t_low
-  meas tran qb_end find v(xadc.qb) at=$&t_low
-  meas tran t_q when v(q)=$&half cross=1 from=$&t_clk to=$&t_low
-  meas tran t_qb when v(xadc.qb)=$&half cross=1 from=$&t_clk to=$&t_low
-
-  * SIGN
-  * Trial 3 has the top plate above hold, so q must end high; trial 4 the reverse. Each must start
-  * from the opposite decision, or its time means nothing.
-  let expect_q = ($trial = 3)
-  let got_q = q_end gt half
-  let got_qb = qb_end gt half
-  let had_q = q_before gt half
-  if (got_q ne expect_q) or (got_qb eq got_q) or (had_q eq expect_q)
-    echo "trial $trial: q $&q_before before, q $&q_end and qb $&qb_end after, q expected $&expect_q"
-    let failures = failures + 1
-  end
-
-  let later = max(t_q, t_qb) - t_clk
-  let input_mv = diff_before*1e3
-  let time_trial_ns = later*1e9
-  echo "trial $trial input $&input_mv mV decided in $&time_trial_ns ns"
-  if later > slowest
-    let slowest = later
-  end
-end
-
-if failures = 0
-  let time_ns = slowest*1e9
-  echo "time_ns = $&time_ns"
-else
-  echo "no decision time: $&failures trial(s) failed their sign"
-end
-.endc
-.end
