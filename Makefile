@@ -3,7 +3,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all cosim cdac sim test check-ctrl check-scripts synth-ctrl clean
+.PHONY: all cosim cdac sim test blocks check-ctrl check-scripts synth-ctrl clean
 
 all: cosim cdac
 
@@ -16,6 +16,12 @@ sim: cosim
 
 test: all check-scripts check-ctrl
 	signoff run signoff/sar_adc.toml
+
+# Block benches that no row of the specification binds, at every corner. Outside CI.
+blocks:
+	for bench in switch comparator_decision comparator_kick; do \
+	  signoff sim signoff/sar_adc.toml $$bench --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_105C || exit 1; \
+	done
 
 check-scripts:
 	tclsh tests/all.tcl
