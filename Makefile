@@ -29,7 +29,7 @@ check-scripts:
 # The array netlist is generated; this fails when the committed copy is stale.
 cdac:
 	@mkdir -p $(BUILD)
-	tclsh scripts/gen_cdac.tcl $(BUILD)/cdac.spice
+	tclsh spice/cdac.tcl $(BUILD)/cdac.spice
 	cmp $(BUILD)/cdac.spice spice/cdac.spice
 
 cosim: $(COSIM_LIB)

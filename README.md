@@ -36,7 +36,7 @@ one to open the sampling gates, then eight trials of two periods each and one to
 | block | file | what it holds |
 |---|---|---|
 | sample_switch | spice/sample_switch.spice | transmission gate with its own inverter, one a group |
-| cdac | spice/cdac.spice | 256 cap_cmim units of 3.2 um, typed out by scripts/gen_cdac.tcl |
+| cdac | spice/cdac.spice | 256 cap_cmim units of 3.2 um, typed out by spice/cdac.tcl |
 | vcm_hold | spice/vcm_hold.spice | 16 cap_cmim units matched to the array and its top-plate wire |
 | cm_switch | spice/cm_switch.spice | NMOS switch with a bootstrapped gate |
 | strongarm | spice/strongarm.spice | StrongARM latch, output inverters and NOR SR latch |
