@@ -38,5 +38,7 @@ let input_mv = diff_before*1e3
 let decision_kick_mv = (diff_decide - diff_before)*1e3
 echo "input_mv = $&input_mv"
 echo "decision_kick_mv = $&decision_kick_mv"
+let decision_diff_mv = diff_decide*1e3
+echo "decision_diff_mv = $&decision_diff_mv"
 .endc
 .end

@@ -46,13 +46,13 @@ clock through 50 Ohm and a kit ``sg13g2_buf_1``, and ``q`` and ``qb`` each drive
 ``sg13g2_buf_1``. The input difference is set by stepping the bottom-plate level, scaled by the
 attenuation to the top plate that an AC run measures first, and read back from the waveform.
 
-======================  ==============================================  =====================================================================
-Bench                   Figures                                         Method
-======================  ==============================================  =====================================================================
-``offset``              ``offset_mv``                                   ramp of 32 decisions over +-16 mV, then 32 over the two coarse decisions around the flip (0.0625 mV steps), midpoint of the last two inputs
-``decision``            ``time_pos_ns``, ``time_neg_ns``, ``time_ns``   +1.5 mV after a negative decision, then -1.5 mV, from the buffered clock's 50 % point to the later 50 % crossing of ``q`` and ``qb``
-``comparator_kick``     ``peak_mv``, ``decision_kick_mv``               half an LSB of each sign, each after the opposite sign
-======================  ==============================================  =====================================================================
+========================  ==============================================  =====================================================================
+Bench                     Figures                                         Method
+========================  ==============================================  =====================================================================
+``offset``                ``offset_mv``                                   ramp of 32 decisions over +-16 mV, then 32 over the two coarse decisions around the flip (0.0625 mV steps), midpoint of the last two inputs
+``comparator_decision``   ``time_pos_ns``, ``time_neg_ns``, ``time_ns``   +1.5 mV after a negative decision, then -1.5 mV, from the buffered clock's 50 % point to the later 50 % crossing of ``q`` and ``qb``
+``comparator_kick``       ``peak_mv``, ``decision_kick_mv``               half an LSB of each sign, each after the opposite sign
+========================  ==============================================  =====================================================================
 
 ``peak_mv`` is the largest deviation of ``V(inp)`` from its level just before the clock edge,
 between the buffered clock's rising and falling 50 % points, worst of both signs.
@@ -106,21 +106,22 @@ time at ss is 3.2 ns against the 10 ns limit.
 Results at the chosen point
 ---------------------------
 
-Configuration ``signoff/wip_comparator.toml``, schematic.
+Configuration ``signoff/sar_adc.toml`` (``make blocks`` for the two comparator benches, ``signoff run`` for
+``offset``), schematic.
 
-====================  ===================  ===============================  ======================  =======
-Figure                Bench                Corner                           Value                   Limit
-====================  ===================  ===============================  ======================  =======
-``time_ns``           ``decision``         ss_1p08V_m40C                    3.23 ns                 10 ns
-``time_ns``           ``decision``         tt_1p20V_27C                     2.34 ns
-``time_ns``           ``decision``         ff_1p32V_105C                    2.35 ns
-``peak_mv``           ``comparator_kick``  tt_1p20V_27C                     3.58 mV                 6 mV
-``peak_mv``           ``comparator_kick``  ss_1p08V_m40C                    2.68 mV                 6 mV
-``peak_mv``           ``comparator_kick``  ff_1p32V_105C                    4.66 mV                 6 mV
-``decision_kick_mv``  ``comparator_kick``  tt, ss, ff                       -0.37, -0.16, -0.53 mV
-``offset_mv`` sigma   ``offset``           tt_1p20V_27C, 40 samples         3.09 mV                 4 mV
-``offset_mv``         ``offset``           tt, ss, ff, no mismatch          0.29, 0.22, 0.30 mV
-====================  ===================  ===============================  ======================  =======
+====================  =======================  ===============================  ======================  =======
+Figure                Bench                    Corner                           Value                   Limit
+====================  =======================  ===============================  ======================  =======
+``time_ns``           ``comparator_decision``  ss_1p08V_m40C                    3.23 ns                 10 ns
+``time_ns``           ``comparator_decision``  tt_1p20V_27C                     2.34 ns
+``time_ns``           ``comparator_decision``  ff_1p32V_105C                    2.35 ns
+``peak_mv``           ``comparator_kick``      tt_1p20V_27C                     3.58 mV                 6 mV
+``peak_mv``           ``comparator_kick``      ss_1p08V_m40C                    2.68 mV                 6 mV
+``peak_mv``           ``comparator_kick``      ff_1p32V_105C                    4.66 mV                 6 mV
+``decision_kick_mv``  ``comparator_kick``      tt, ss, ff                       -0.37, -0.16, -0.53 mV
+``offset_mv`` sigma   ``offset``               tt_1p20V_27C, 40 samples         3.09 mV                 4 mV
+``offset_mv``         ``offset``               tt, ss, ff, no mismatch          0.29, 0.22, 0.30 mV
+====================  =======================  ===============================  ======================  =======
 
 The 40 samples have a mean of 0.08 mV. Without mismatch the comparator trips about 0.3 mV
 (0.1 LSB) above zero. That systematic part comes from the two inputs' different impedance. The

@@ -94,7 +94,9 @@ otherwise.
        on sar_core alone leaves the drivers out.
      - high
      - Reference drivers sized for 150 Ohm on the MSB group at ss (0.3 ns array time constant). The
-       kickback and decision benches run the whole analog side with its real drivers.
+       kickback and decision benches run the whole analog side with its real drivers. No resistance
+       was added in the hold's return, because the top-minus-hold change at the decision instant is
+       0.17, -0.05 and 0.21 mV at tt, ss and ff, inside the 0.1 LSB budget, and every code is exact.
      - kickback bench (kickback row) and decision bench.
    * - S3
      - A decision that moves at the capturing edge could be caught differently by separate flops for

@@ -1,0 +1,69 @@
+Block figures
+=============
+
+The switches and the reference drivers are sized at ss, 1.08 V and -40 C, where the thresholds are
+highest against the gate drive. Figures below come from the schematic, through
+``signoff sim signoff/sar_adc.toml switch --corner CORNER`` (``make blocks`` runs all three
+corners). The comparator has its own note, the comparator sizing note.
+
+Sampling gate and top-plate switch
+----------------------------------
+
+The sampling gate is a transmission gate of an NMOS 3 um / 0.3 um and a PMOS 6.5 um / 0.18 um, with
+its bodies on the rails. A body tied to the input would be forward biased during conversion, when
+the plate is driven to the far reference. The top-plate switch is an NMOS of 0.45 um / 0.13 um in
+the kit's isolated p-well, with a bootstrapped gate from a 10 um square cap_cmim. Its well follows
+vcm while it is on and drops to vss while it is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt_1p20V_27C
+     - ss_1p08V_m40C
+     - ff_1p32V_105C
+   * - sampling gate, worst on-resistance over 0.2 V to 1.0 V (kOhm)
+     - 10
+     - 1.18
+     - 5.18
+     - 0.70
+   * - top-plate switch, worst on-resistance over 0.2 V to 1.0 V (kOhm)
+     - 11.7
+     - 2.04
+     - 2.92
+     - 1.99
+   * - top-plate switch at vcm (kOhm)
+     -
+     - 1.96
+     - 2.71
+     - 1.93
+   * - step of top minus hold when sample_top falls (mV)
+     - 0.31
+     - 0.0007
+     - -0.0009
+     - 0.0018
+   * - largest voltage across any bootstrap device at vcm (V)
+     - vdd
+     - 1.20
+     - 1.08
+     - 1.32
+   * - input current through an off gate, vin 0.98 V or 0.22 V with the plate on the far reference (nA)
+     -
+     - 0.004
+     - 0.0004
+     - 0.34
+
+The sampling gates' worst point at ss lies at 0.58 V, so the bench sweeps every 10 mV. The top
+plate alone steps by 0.13 mV to 0.19 mV when its switch opens, and the hold capacitor steps with it,
+so the difference stays under 2 uV.
+
+Reference drivers
+-----------------
+
+Each group's driver is a PMOS from vrefh and an NMOS to vrefl at L 0.13 um, scaled with the group
+down to 0.3 um. At ss the kit gives 3.06 kOhm um for the PMOS at 1.0 V of gate drive and 1.26 kOhm um
+for the NMOS at 0.88 V, so the MSB group's 20 um and 8 um give 150 Ohm. The array then returns
+through about 75 Ohm with a 0.3 ns time constant. That keeps the comparator's kick current from
+adding much to the plain charge step on the top plate, which a 3 ns time constant would multiply
+several times over.
