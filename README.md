@@ -66,8 +66,9 @@ on this commit's sources.
 The figures are those of `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) on the sources as
 committed with this table. The adc bench also counts driver overlaps (0 at every corner) and the
 kickback bench gives the kick at the decision instant (0.17, -0.05, 0.21 mV at tt, ss, ff). The block
-figures of the switches and the comparator, and the comparator's sizing sweep, are in
-doc/blocks.rst and doc/comparator_sizing.rst.
+figures of the switches and the comparator, and the comparator's sizing sweep, are in the notes
+"Block figures" and "StrongARM comparator sizing" in doc/. The design review's findings and the
+failures met on the way have notes of their own there too.
 
 Rows of the specification that are not built or not met are listed, each with its reason, in
 signoff/pending, which CI prints.
