@@ -85,53 +85,36 @@ let ref_high = v(vrefh_s)[0]
 echo "references $&ref_low $&ref_high"
 
 * POWER
-* Seven whole conversion periods, between the second and the ninth sampling instants. Each source's
-* average power counts as its magnitude, so the charge that vrefl sinks is paid for as well.
+* Average source currents over seven whole conversion periods, between the second and the ninth
+* sampling instants. scripts/adc_post.tcl turns them into power.
 unlet t_first t_last
 meas tran t_first when v(xadc.sample_top_a)=$&half fall=2
 meas tran t_last when v(xadc.sample_top_a)=$&half fall=9
-meas tran i_vdd avg i(vdd) from=$&t_first to=$&t_last
-meas tran i_refh avg i(vrefh_src) from=$&t_first to=$&t_last
-meas tran i_refl avg i(vrefl_src) from=$&t_first to=$&t_last
-meas tran i_cm avg i(vcm_src) from=$&t_first to=$&t_last
-let p_vdd = abs(i_vdd)*v(vdd)[0]
-let p_refh = abs(i_refh)*v(vrefh_s)[0]
-let p_refl = abs(i_refl)*v(vrefl_s)[0]
-let p_cm = abs(i_cm)*v(vcm_s)[0]
-let power_uw = (p_vdd + p_refh + p_refl + p_cm)*1e6
-let p_vdd_uw = p_vdd*1e6
-let p_refh_uw = p_refh*1e6
-let p_refl_uw = p_refl*1e6
-let p_cm_uw = p_cm*1e6
-echo "supply_uw vdd $&p_vdd_uw refh $&p_refh_uw refl $&p_refl_uw cm $&p_cm_uw"
-echo "power_uw = $&power_uw"
-
-* DRIVER OVERLAPS
-* Buffered controls at their logic threshold, read in the middle of every clock period: a group
-* with both gates on, or any driver on while the sampling gates are on.
-set half_level = $&half
-linearize v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0) v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd) v(xadc.sample_7)
-let half = $half_level
-let both = 0*time
-let driving = 0*time
-foreach k 7 6 5 4 3 2 1 0
-  let p_on = v(xadc.pg$k) lt half
-  let n_on = v(xadc.ng$k) gt half
-  let both = both + p_on*n_on
-  let driving = driving + p_on + n_on
+foreach source vdd vrefh_src vrefl_src vcm_src
+  unlet current
+  meas tran current avg i($source) from=$&t_first to=$&t_last
+  echo "supply $source $&current"
 end
-let driving = driving + (v(xadc.ngd) gt half)
-let sampling = v(xadc.sample_7) gt half
-let faulty = both + driving*sampling
-let overlaps = 0
+let level_vdd = v(vdd)[0]
+let level_refh = v(vrefh_s)[0]
+let level_refl = v(vrefl_s)[0]
+let level_cm = v(vcm_s)[0]
+echo "levels $&level_vdd $&level_refh $&level_refl $&level_cm"
+
+* DRIVER GATES
+* Buffered driver and sampling controls in the middle of every clock period, for the overlap count.
+echo "threshold $&half"
+linearize v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0) v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd) v(xadc.sample_7)
 let t_mid = 31.25n
 while t_mid < time[length(time)-1]
   let index = floor((t_mid - time[0])/(time[1] - time[0]) + 0.5)
-  if faulty[index] > 0
-    let overlaps = overlaps + 1
+  set levels = ""
+  foreach node pg7 pg6 pg5 pg4 pg3 pg2 pg1 pg0 ng7 ng6 ng5 ng4 ng3 ng2 ng1 ng0 ngd sample_7
+    let level = v(xadc.$node)[index]
+    set levels = "$levels $&level"
   end
+  echo "gates $&t_mid $levels"
   let t_mid = t_mid + 31.25n
 end
-echo "overlaps = $&overlaps"
 .endc
 .end

@@ -21,8 +21,10 @@ proc adc::ideal {vin vrefl vrefh vcm bits} {
 }
 
 # LOG READING
-# Conversion lines carry the input at the source and at the sampling gates, then the code bits as
-# bridged levels (0 V or 1 V), MSB first.
+# The bench prints one line a record: each conversion (input at the source and at the sampling
+# gates, code bits as bridged levels of 0 V or 1 V, MSB first), the references, each supply's
+# average current, the supply levels, the logic threshold and the driver gates of every clock
+# period. Returns a dict of them; a line of a known kind that does not parse fails the read.
 proc adc::read_log {path} {
     if {![file readable $path]} {
         error "no log at $path"
@@ -31,8 +33,7 @@ proc adc::read_log {path} {
     set text [read $channel]
     close $channel
 
-    set conversions [dict create]
-    set references {}
+    set record [dict create conversions {} supplies {} gates {}]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
@@ -42,30 +43,51 @@ proc adc::read_log {path} {
                     error "garbled conversion line: $line"
                 }
                 set index [lindex $words 1]
-                if {![string is integer -strict $index] || [dict exists $conversions $index]} {
+                if {![string is integer -strict $index] || [dict exists $record conversions $index]} {
                     error "bad or repeated conversion number: $line"
                 }
                 set levels [lrange $words 7 end]
-                foreach value [concat [lindex $words 3] [lindex $words 5] $levels] {
-                    if {![string is double -strict $value]} {
-                        error "not a number in: $line"
-                    }
-                }
-                dict set conversions $index [list [lindex $words 3] [lindex $words 5] [adc::decode $levels]]
+                adc::numbers $line [concat [lindex $words 3] [lindex $words 5] $levels]
+                dict set record conversions $index [list [lindex $words 3] [lindex $words 5] [adc::decode $levels]]
             }
             references {
-                if {[llength $words] != 3 || ![string is double -strict [lindex $words 1]]
-                        || ![string is double -strict [lindex $words 2]]} {
-                    error "garbled references line: $line"
-                }
-                set references [lrange $words 1 2]
+                adc::numbers $line [lrange $words 1 end] 2
+                dict set record references [lrange $words 1 2]
+            }
+            supply {
+                adc::numbers $line [lrange $words 2 end] 1
+                dict set record supplies [lindex $words 1] [lindex $words 2]
+            }
+            levels {
+                adc::numbers $line [lrange $words 1 end] 4
+                dict set record levels [lrange $words 1 end]
+            }
+            threshold {
+                adc::numbers $line [lrange $words 1 end] 1
+                dict set record threshold [lindex $words 1]
+            }
+            gates {
+                adc::numbers $line [lrange $words 1 end] 19
+                dict lappend record gates [lrange $words 1 end]
             }
         }
     }
-    if {[llength $references] != 2} {
+    if {![dict exists $record references]} {
         error "no references line in $path"
     }
-    return [list $references $conversions]
+    return $record
+}
+
+# Every value must be a number, and there must be count of them where count is given.
+proc adc::numbers {line values {count ""}} {
+    if {$count ne "" && [llength $values] != $count} {
+        error "garbled line: $line"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number in: $line"
+        }
+    }
 }
 
 # A level between 0.2 V and 0.8 V is neither bit value and fails the read.
@@ -86,8 +108,9 @@ proc adc::decode {levels} {
 # CODE ERRORS
 # Compares each conversion with the ideal code of its source level. Returns the table rows and the
 # worst error; every conversion from 1 to count must be present.
-proc adc::compare {references conversions count} {
-    lassign $references vrefl vrefh
+proc adc::compare {record count} {
+    lassign [dict get $record references] vrefl vrefh
+    set conversions [dict get $record conversions]
     if {$vrefh <= $vrefl} {
         error "references out of order: $vrefl $vrefh"
     }
@@ -109,4 +132,61 @@ proc adc::compare {references conversions count} {
         error "expected $count conversions, read [dict size $conversions]"
     }
     return [list $rows $worst]
+}
+
+# POWER
+# Each source's average power counts as its magnitude, so the charge that vrefl sinks is paid for
+# as well as what vrefh delivers. Returns microwatts.
+proc adc::power {record} {
+    if {![dict exists $record levels]} {
+        error "no supply levels"
+    }
+    lassign [dict get $record levels] vdd vrefh vrefl vcm
+    set supplies [dict get $record supplies]
+    set total 0.0
+    foreach {source level} [list vdd $vdd vrefh_src $vrefh vrefl_src $vrefl vcm_src $vcm] {
+        if {![dict exists $supplies $source]} {
+            error "no average current for $source"
+        }
+        set total [expr {$total + abs([dict get $supplies $source] * $level)}]
+    }
+    return [expr {$total * 1e6}]
+}
+
+# DRIVER OVERLAPS
+# Gate lines hold the time, then pg7..pg0, ng7..ng0, the dummy's ng and a sampling gate's enable.
+# A clock period counts once when any group has both gates on, or any driver is on while the
+# sampling gates are on.
+proc adc::overlaps {record} {
+    if {![dict exists $record threshold]} {
+        error "no logic threshold"
+    }
+    set gates [dict get $record gates]
+    if {[llength $gates] == 0} {
+        error "no driver gate records"
+    }
+    set threshold [dict get $record threshold]
+    set count 0
+    foreach row $gates {
+        set pmos [lrange $row 1 8]
+        set nmos [lrange $row 9 16]
+        set dummy [lindex $row 17]
+        set sampling [expr {[lindex $row 18] > $threshold}]
+        set faulty 0
+        set driving [expr {$dummy > $threshold}]
+        foreach p $pmos n $nmos {
+            set p_on [expr {$p < $threshold}]
+            set n_on [expr {$n > $threshold}]
+            if {$p_on && $n_on} {
+                set faulty 1
+            }
+            if {$p_on || $n_on} {
+                set driving 1
+            }
+        }
+        if {$faulty || ($driving && $sampling)} {
+            incr count
+        }
+    }
+    return $count
 }

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Reads the adc bench's log in $SIGNOFF_DIR and prints the code table and the worst code error.
+# Reads the adc bench's log in $SIGNOFF_DIR and prints the code table, the worst code error, the
+# power of the analog supplies and references, and the count of driver overlaps.
 
 source [file join [file dirname [info script]] adc_measure.tcl]
 
@@ -8,8 +9,10 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 if {[catch {
-    lassign [adc::read_log [file join $env(SIGNOFF_DIR) run.log]] references conversions
-    lassign [adc::compare $references $conversions 8] rows worst
+    set record [adc::read_log [file join $env(SIGNOFF_DIR) run.log]]
+    lassign [adc::compare $record 8] rows worst
+    set power [adc::power $record]
+    set overlaps [adc::overlaps $record]
 } message]} {
     puts stderr "adc code table: $message"
     exit 1
@@ -21,3 +24,5 @@ foreach row $rows {
     puts [format "%-10d %-12.7f %-12.7f %-8d %-8d %d" $index $source $sampled $expected $measured $error]
 }
 puts "code_error_max = $worst"
+puts "power_uw = [format %.4g $power]"
+puts "overlaps = $overlaps"

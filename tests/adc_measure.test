@@ -5,9 +5,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts adc_measure.tcl]
 set cases [file join $here cases]
 
+proc record {name} {
+    return [adc::read_log [file join $::cases $name]]
+}
+
 proc table {name} {
-    lassign [adc::read_log [file join $::cases $name]] references conversions
-    return [adc::compare $references $conversions 8]
+    return [adc::compare [record $name] 8]
 }
 
 # IDEAL CONVERTER
@@ -73,5 +76,31 @@ test table-no-references {} -body {
 test table-no-file {} -body {
     table adc_not_there.log
 } -returnCodes error -match glob -result {no log at*}
+
+# POWER
+test power-known {1.2 uW + 2.0 uW + 0.4 uW + 0.06 uW, vrefl sinking} -body {
+    format %.4f [adc::power [record adc_exact.log]]
+} -result 3.6600
+
+test power-missing-supply {} -body {
+    adc::power [record adc_no_supply.log]
+} -returnCodes error -match glob -result {no average current for vcm_src}
+
+# DRIVER OVERLAPS
+test overlaps-none {track, MSB trial and a period with gates between the rails} -body {
+    adc::overlaps [record adc_exact.log]
+} -result 0
+
+test overlaps-counted {a group with both gates on, and a driver on while sampling} -body {
+    adc::overlaps [record adc_overlaps.log]
+} -result 2
+
+test overlaps-garbled {a gate record one value short} -body {
+    record adc_garbled_gates.log
+} -returnCodes error -match glob -result {garbled line: gates*}
+
+test overlaps-no-records {} -body {
+    adc::overlaps [record adc_errors_1_then_2.log]
+} -returnCodes error -match glob -result {no logic threshold}
 
 cleanupTests

@@ -22,6 +22,19 @@ proc line {index code {source ""} {levels ""}} {
     return [format "conversion %d source %.7f sampled %.7f bits %s" $index $source [expr {$source - 1.2e-6}] $levels]
 }
 
+# Supplies give 1.2 uW + 2.0 uW + 0.4 uW + 0.06 uW = 3.66 uW, with vrefl's current sunk.
+set supplies {
+    "supply vdd -1E-06" "supply vrefh_src -2E-06" "supply vrefl_src 2E-06" "supply vcm_src 1E-07"
+    "levels 1.2 1 0.2 0.6" "threshold 0.6"
+}
+
+# Gate records: time, pg7..pg0, ng7..ng0, dummy ng, sampling enable.
+set track "gates 3.125E-08 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0 0 0 0 0 0 0 0 0 1.2"
+set trial "gates 4.6875E-07 0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0"
+set between "gates 5E-07 0.7 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0.5 0 0 0 0 0 0 0 0 0"
+set both_on "gates 5.3125E-07 0 1.2 1.2 1.2 0 1.2 1.2 1.2 0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0"
+set while_sampling "gates 5.625E-07 0 1.2 1.2 1.2 1.2 1.2 1.2 1.2 0 0 0 0 0 0 0 0 0 1.2"
+
 proc write {name lines} {
     set channel [open [file join $::folder $name] w]
     puts $channel [join [concat {"Circuit: aubit whole converter" "noise line 1"} $lines] \n]
@@ -34,7 +47,15 @@ foreach code $codes {
     lappend exact [line [incr index] $code]
 }
 
-write adc_exact.log [concat $exact {"references 0.2 1.0" "power_uw = 5.0"}]
+write adc_exact.log [concat $exact {"references 0.2 1.0"} $supplies [list $track $trial $between]]
+
+write adc_overlaps.log [concat $exact {"references 0.2 1.0"} $supplies \
+    [list $track $both_on $trial $while_sampling $between]]
+
+write adc_no_supply.log [concat $exact {"references 0.2 1.0"} [lreplace $supplies 3 3] [list $track]]
+
+write adc_garbled_gates.log [concat $exact {"references 0.2 1.0"} $supplies \
+    [list $track [lrange $trial 0 end-1]]]
 
 set errors $exact
 lset errors 2 [line 3 43 [centre 42]]

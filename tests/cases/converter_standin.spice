@@ -1,0 +1,23 @@
+* Test stand-in for the strongarm comparator, not product. q takes the sign of inp - inn exactly
+* delay after clk rises through mid-rail, and both outputs hold while clk is low.
+.subckt converter_standin inp inn clk q qb vdd vss delay=4n
+
+* CLOCK DELAY
+* A matched lossless line delays the clock by its td. The drive is doubled because the source
+* and load resistors halve it.
+bdrive drive vss v=2*v(clk, vss)
+rsource drive line_in 50
+tdelay line_in vss line_out vss z0=50 td={delay}
+rload line_out vss 50
+
+* DECISION
+* tanh over 10 uV is a clean sign for the 0.5 mV and larger inputs of the benches.
+btarget target vss v=v(vdd, vss)*0.5*(1 + tanh((v(inp) - v(inn))/10u))
+strack target state line_out vss standin_track
+cstate state vss 10f
+.model standin_track sw vt={vdd/2} vh=0 ron=100 roff=1e12
+
+* OUTPUTS
+bq q vss v=v(state, vss)
+bqb qb vss v=v(vdd, vss) - v(state, vss)
+.ends converter_standin
