@@ -16,29 +16,44 @@ tran 0.5n 2.56u
 let half = v(dvdd)[0]/2
 let diff = v(xadc.top) - v(xadc.hold)
 
-* PEAK
-* Measured from the top plate as the buffered clock starts to rise at the comparator.
-unlet t_clk top_before diff_before t_low peak_high peak_low t_q diff_decide
+* TIMING
+* A measure that finds nothing keeps the value it had, so each starts from -1 and is checked.
+let t_clk = -1
+let t_low = -1
+let t_q = -1
 meas tran t_clk when v(xadc.clk_cmp_a)=$&half rise=3
-let t_start = t_clk - 0.3n
-meas tran top_before find v(xadc.top) at=$&t_start
-meas tran diff_before find diff at=$&t_start
 meas tran t_low when v(xadc.clk_cmp_a)=$&half fall=3
-meas tran peak_high max v(xadc.top) from=$&t_clk to=$&t_low
-meas tran peak_low min v(xadc.top) from=$&t_clk to=$&t_low
-let peak_mv = max(abs(peak_high - top_before), abs(peak_low - top_before))*1e3
-echo "peak_mv = $&peak_mv"
+if t_clk > 0 and t_low > t_clk
+  meas tran t_q when v(q)=$&half rise=1 from=$&t_clk to=$&t_low
+end
 
-* DECISION INSTANT
-* q rises when the trial is read as top above hold; the difference then, less the one before the
-* clock, is the kick that acts as offset.
-meas tran t_q when v(q)=$&half rise=1 from=$&t_clk
-meas tran diff_decide find diff at=$&t_q
-let input_mv = diff_before*1e3
-let decision_kick_mv = (diff_decide - diff_before)*1e3
-echo "input_mv = $&input_mv"
-echo "decision_kick_mv = $&decision_kick_mv"
-let decision_diff_mv = diff_decide*1e3
-echo "decision_diff_mv = $&decision_diff_mv"
+if t_clk < 0 or t_low < t_clk
+  echo "no third evaluation of clk_cmp in the run, so no kick is measured"
+else
+  if t_q < t_clk
+    echo "q did not rise in the measured evaluation, so the trial was read with the wrong sign"
+  else
+
+    * PEAK
+    * Measured from the top plate as the buffered clock starts to rise at the comparator.
+    let t_start = t_clk - 0.3n
+    meas tran top_before find v(xadc.top) at=$&t_start
+    meas tran diff_before find diff at=$&t_start
+    meas tran peak_high max v(xadc.top) from=$&t_clk to=$&t_low
+    meas tran peak_low min v(xadc.top) from=$&t_clk to=$&t_low
+    let peak_mv = max(abs(peak_high - top_before), abs(peak_low - top_before))*1e3
+    echo "peak_mv = $&peak_mv"
+
+    * DECISION INSTANT
+    * The difference when q rises, less the one before the clock, is the kick that acts as offset.
+    meas tran diff_decide find diff at=$&t_q
+    let input_mv = diff_before*1e3
+    let decision_kick_mv = (diff_decide - diff_before)*1e3
+    let decision_diff_mv = diff_decide*1e3
+    echo "input_mv = $&input_mv"
+    echo "decision_kick_mv = $&decision_kick_mv"
+    echo "decision_diff_mv = $&decision_diff_mv"
+  end
+end
 .endc
 .end

@@ -80,3 +80,16 @@ sar_adc and the converter benches
   each timed trial, and the crossing is searched only inside the evaluation window.
 - ``meas ... find`` takes a vector, not an expression, and ``$&v(node)[0]`` prints nothing inside
   echo. Both are now formed with ``let`` first.
+
+Converter bench tests
+---------------------
+
+- The first kick case put its 20 fF injection capacitor straight between the comparator clock
+  and the top plate. The run stopped at 32 ns with "timestep too small" on the dvdd source, long
+  before any clock edge. The cause was not traced. The capacitor is now driven from a behavioural
+  copy of the clock, so the top plate no longer loads the clock buffer, and the run is clean.
+- With the full clock edge injected, peak_mv read 25.2 mV against the 5.74 mV that 24 fC gives on
+  the whole top plate, while decision_kick_mv read the expected 5.75 mV. For about 100 ps the
+  bottom plates follow the top plate until the reference drivers pull them back, so only about a
+  quarter of the array takes the charge. The injector now ramps the charge in with a 1 ns time
+  constant, and peak_mv reads 5.75 mV (tests/converter_benches.test, kick_known, tt_1p20V_27C).

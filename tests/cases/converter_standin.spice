@@ -21,3 +21,14 @@ cstate state vss 10f
 bq q vss v=v(state, vss)
 bqb qb vss v=v(vdd, vss) - v(state, vss)
 .ends converter_standin
+
+* Test charge injector, not product. It couples the clock's full swing onto top through 20 fF. The
+* step is slowed to a 1 ns time constant, well above the 0.3 ns in which the reference drivers
+* restore the bottom plates, so the whole array takes the charge.
+.subckt converter_injector top clk vss
+bstep step vss v=v(clk, vss)
+rramp step ramp 10k
+cramp ramp vss 100f
+bkick kick vss v=v(ramp, vss)
+cinject top kick 20f
+.ends converter_injector

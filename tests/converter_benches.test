@@ -1,0 +1,182 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+set work [file join $root build converter_test]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Replaces the one line that matches pattern, or stops the case
+proc replace_line {text pattern replacement source} {
+    set replacement [string map {& \\& \\ \\\\} $replacement]
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "$source: no single line matches $pattern"
+    }
+    return $text
+}
+
+# DECK VARIANTS
+# A case copies the product deck, bench/trials.inc and spice/sar_core.spice into its own folder
+# and changes only the copies: the comparator instance in the core (with any extra lines beside
+# it) and, when given, the clock source in the trials. It runs at typical without mismatch. The
+# measurement code under test is the deck's own .control block.
+proc run_case {name deck instance {extra ""} {clock ""}} {
+    set directory [file join $::work $name]
+    file delete -force $directory
+    file mkdir $directory
+    set relative [string range $directory [expr {[string length $::root] + 1}] end]
+
+    set core [read_text [file join $::root spice sar_core.spice]]
+    set replacement $instance
+    if {$extra ne ""} {
+        append replacement \n $extra
+    }
+    set core [replace_line $core {^xcmp top hold clk q qb vdd vss strongarm[ \t]*$} $replacement \
+        spice/sar_core.spice]
+    set core ".include \$ROOT/tests/cases/converter_standin.spice\n$core"
+    write_text [file join $directory sar_core.spice] $core
+
+    set trials [read_text [file join $::root bench trials.inc]]
+    set trials [replace_line $trials {^\.include \$ROOT/spice/sar_core\.spice[ \t]*$} \
+        ".include \$ROOT/$relative/sar_core.spice" bench/trials.inc]
+    if {$clock ne ""} {
+        set trials [replace_line $trials {^vclk_cmp clk_cmp 0 .*$} $clock bench/trials.inc]
+    }
+    write_text [file join $directory trials.inc] $trials
+
+    set text [read_text [file join $::root bench $deck.sp]]
+    set text [replace_line $text {^\.include \$ROOT/bench/trials\.inc[ \t]*$} \
+        ".include \$ROOT/$relative/trials.inc" bench/$deck.sp]
+    write_text [file join $directory $deck.sp] $text
+
+    write_text [file join $directory case.toml] [join [list \
+        {include = "signoff/sar_adc.limits.toml"} \
+        {[library]} \
+        {cells = ["sample_switch", "cdac", "vcm_hold", "cm_switch", "strongarm", "ref_driver"]} \
+        {schematic = "spice/{cell}.spice"} \
+        {[[cell]]} \
+        {name = "sg13g2_buf_1"} \
+        {schematic = ""} \
+        {[[bench]]} \
+        "name = \"$deck\"" \
+        "deck = \"$relative/$deck.sp\"" \
+        {}] \n]
+
+    set here [pwd]
+    cd $::root
+    catch {exec signoff sim [file join $relative case.toml] $deck --corner tt_1p20V_27C --samples 0 -j 1 \
+        --out [file join $relative out] 2>@1}
+    cd $here
+    return [file join $directory out spec $deck tt_1p20V_27C run.log]
+}
+
+# Figures printed as "name = value"
+proc printed {log} {
+    set result [dict create]
+    if {![file exists $log]} {
+        return $result
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc value {log name} {
+    set figures [printed $log]
+    if {[dict exists $figures $name]} {
+        return [dict get $figures $name]
+    }
+    return missing
+}
+
+# Time of each decision trial, from the deck's "trial N input X mV decided in T ns" lines
+proc trial_times {log} {
+    set result [dict create]
+    if {![file exists $log]} {
+        return $result
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^trial (\d+) input \S+ mV decided in (\S+) ns$} $line -> trial time]} {
+            dict set result $trial $time
+        }
+    }
+    return $result
+}
+
+set standin {xcmp top hold clk q qb vdd vss converter_standin delay=4n}
+set shifted {xcmp top hold_shifted clk q qb vdd vss strongarm}
+set swapped {xcmp hold top clk q qb vdd vss strongarm}
+
+# DECISION
+set decision_known [run_case decision_known decision $standin]
+
+test decision-known-delay {a stand-in that decides 4 ns after the clock reads 4 ns} -body {
+    set time [value $decision_known time_ns]
+    expr {$time ne "missing" && abs($time - 4.0) < 0.3}
+} -result 1
+
+# A 0.5 mV source in series with inn leaves 1.0 mV on one sign and 2.0 mV on the other, so each
+# order of slow and fast trial is seen once.
+set decision_pos_slow [run_case decision_pos_slow decision $shifted {vshift hold_shifted hold dc 0.5m}]
+set decision_neg_slow [run_case decision_neg_slow decision $shifted {vshift hold_shifted hold dc -0.5m}]
+
+test decision-worst-positive {time_ns follows trial 3 (top above hold) when it is slower} -body {
+    set times [trial_times $decision_pos_slow]
+    expr {[dict size $times] == 2 && [dict get $times 3] > [dict get $times 4]
+          && [value $decision_pos_slow time_ns] == [dict get $times 3]}
+} -result 1
+
+test decision-worst-negative {time_ns follows trial 4 (top below hold) when it is slower} -body {
+    set times [trial_times $decision_neg_slow]
+    expr {[dict size $times] == 2 && [dict get $times 4] > [dict get $times 3]
+          && [value $decision_neg_slow time_ns] == [dict get $times 4]}
+} -result 1
+
+set decision_swapped [run_case decision_swapped decision $swapped]
+
+test decision-swapped-inputs {a comparator of the wrong sign prints no time} -body {
+    value $decision_swapped time_ns
+} -result missing
+
+# KICK
+# The injector puts 20 fF times the 1.2 V clock swing onto the top plate. The stand-in kicks
+# nothing itself, and the top plate holds 256 units of 15.87 fF and its 100 fF strap.
+set injection 20e-15
+set top_capacitance [expr {256 * 15.87e-15 + 100e-15}]
+set expected_mv [expr {1e3 * 1.2 * $injection / ($top_capacitance + $injection)}]
+set kick_known [run_case kick_known kickback $standin {xinject top clk vss converter_injector}]
+
+test kick-known-charge {peak_mv is the injected charge over the top plate's capacitance} -body {
+    set peak [value $kick_known peak_mv]
+    expr {$peak ne "missing" && abs($peak - $expected_mv) < 0.15 * $expected_mv}
+} -result 1
+
+test kick-known-decision {the stand-in decides after the charge is in, so it sees all of it} -body {
+    set kick [value $kick_known decision_kick_mv]
+    expr {$kick ne "missing" && abs($kick - $expected_mv) < 0.15 * $expected_mv}
+} -result 1
+
+# Two clock pulses only, so the measured third one never comes
+set kick_no_clock [run_case kick_no_clock kickback $standin "" \
+    {vclk_cmp clk_cmp 0 pwl(0 0 500n 0 500.5n {vdd} 531.25n {vdd} 531.75n 0 1.5u 0 1.5005u {vdd} 1.53125u {vdd} 1.53175u 0)}]
+
+test kick-no-third-clock {a run without the measured clock edge prints no peak} -body {
+    value $kick_no_clock peak_mv
+} -result missing
+
+cleanupTests
