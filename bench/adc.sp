@@ -1,18 +1,7 @@
 Aubit whole converter, eight mid-code DC inputs with sar_ctrl in d_cosim
 
 * SUPPLIES AND REFERENCES
-* dvdd has its own source so that the logic's current stays out of the analog power.
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {vdd}
-vrefh_src vrefh_s 0 {vrefh}
-rrefh vrefh_s vrefh 20
-crefh vrefh 0 100p
-vrefl_src vrefl_s 0 {vrefl}
-rrefl vrefl_s vrefl 20
-crefl vrefl 0 100p
-vcm_src vcm_s 0 {vcm}
-rcm vcm_s vcm 20
-ccm vcm 0 100p
+.include $ROOT/bench/supplies.inc
 
 * INPUT
 * Code centres 0.2 V + (code + 0.5) 3.125 mV for codes 5, 250, 42, 213, 85, 171, 127, 128, after a

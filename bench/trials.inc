@@ -3,17 +3,7 @@
 * one evaluation period, then every driver off until the next track.
 
 * SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {vdd}
-vrefh_src vrefh_s 0 {vrefh}
-rrefh vrefh_s vrefh 20
-crefh vrefh 0 100p
-vrefl_src vrefl_s 0 {vrefl}
-rrefl vrefl_s vrefl 20
-crefl vrefl 0 100p
-vcm_src vcm_s 0 {vcm}
-rcm vcm_s vcm 20
-ccm vcm 0 100p
+.include $ROOT/bench/supplies.inc
 rin vin_s vin 1k
 
 * CONTROLS

@@ -70,7 +70,7 @@ Sizing sweep
 ------------
 
 ``scripts/comparator_sweep.tcl`` runs every point from copies of the three decks in
-``build/comparator_sweep/POINT/`` (configuration ``sweep.toml`` there), on the schematic. Peaks
+``build/comparator_sweep/POINT/`` (configuration ``case.toml`` there), on the schematic. Peaks
 and decision kicks are in mV at tt, ss and ff, the offset sigma is over 40 seeded samples at
 tt, and decision times are in ns.
 

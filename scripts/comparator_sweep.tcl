@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build comparator_sweep]
+source [file join $root scripts bench_copies.tcl]
 
 # SIZING POINTS
 # name, input pair width and length, tail width and length
@@ -16,42 +17,6 @@ set points {
 set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_105C}
 set samples 40
 set jobs 2
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Figures a deck printed as "name = value"; a missing log gives an empty dict.
-proc figures {log} {
-    set result [dict create]
-    if {![file exists $log]} {
-        return $result
-    }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc figure {log name} {
-    set values [figures $log]
-    if {[dict exists $values $name]} {
-        return [dict get $values $name]
-    }
-    return ""
-}
 
 # Sample standard deviation, as the offset row takes it
 proc sigma {values} {
@@ -81,49 +46,14 @@ proc prepare {root directory wpair lpair wtail ltail} {
     file mkdir $directory
     set sizes "wpair=$wpair lpair=$lpair wtail=$wtail ltail=$ltail"
     foreach deck {offset comparator_decision comparator_kick} {
-        set text [read_text [file join $root bench $deck.sp]]
+        set text [bench::read_text [file join $root bench $deck.sp]]
         set count [regsub -line {^(xcmp top hold clk q qb vdd 0 strongarm)\s*$} $text "\\1 $sizes" text]
         if {$count != 1} {
             error "bench/$deck.sp: comparator instance not found"
         }
-        write_text [file join $directory $deck.sp] $text
+        bench::write_text [file join $directory $deck.sp] $text
     }
-    set relative [string range $directory [expr {[string length $root] + 1}] end]
-    set config [file join $directory sweep.toml]
-    write_text $config [join [list \
-        {include = "signoff/sar_adc.limits.toml"} \
-        {} \
-        {[library]} \
-        {cells = ["strongarm", "cdac", "vcm_hold"]} \
-        {schematic = "spice/{cell}.spice"} \
-        {} \
-        {[[cell]]} \
-        {name = "sg13g2_buf_1"} \
-        {schematic = ""} \
-        {} \
-        {[[bench]]} \
-        {name = "offset"} \
-        "deck = \"$relative/offset.sp\"" \
-        {} \
-        {[[bench]]} \
-        {name = "comparator_decision"} \
-        "deck = \"$relative/comparator_decision.sp\"" \
-        {} \
-        {[[bench]]} \
-        {name = "comparator_kick"} \
-        "deck = \"$relative/comparator_kick.sp\"" \
-        {}] \n]
-    return $config
-}
-
-proc simulate {config bench corners samples jobs out} {
-    set command [list signoff sim $config $bench --corner [join $corners ,] -j $jobs --out $out]
-    if {$samples ne ""} {
-        lappend command --samples $samples
-    }
-    if {[catch {exec {*}$command 2>@1} message]} {
-        puts stderr "$bench: $message"
-    }
+    return [bench::config $directory {strongarm cdac vcm_hold} {offset comparator_decision comparator_kick}]
 }
 
 # RUNS
@@ -139,21 +69,21 @@ foreach point $points {
     set config [prepare $root $directory $wpair $lpair $wtail $ltail]
     puts "$name: pair $wpair/$lpair, tail $wtail/$ltail"
 
-    simulate $config comparator_kick $corners "" $jobs [file join $directory kick]
-    simulate $config comparator_decision {tt_1p20V_27C ss_1p08V_m40C} "" $jobs [file join $directory decision]
-    simulate $config offset {tt_1p20V_27C} $samples $jobs [file join $directory offset]
+    bench::simulate $config comparator_kick $corners [file join $directory kick] "" $jobs
+    bench::simulate $config comparator_decision {tt_1p20V_27C ss_1p08V_m40C} [file join $directory decision] "" $jobs
+    bench::simulate $config offset {tt_1p20V_27C} [file join $directory offset] $samples $jobs
 
     set row [list $name "$wpair/$lpair" "$wtail/$ltail"]
     foreach corner $corners {
-        lappend row [figure [file join $directory kick spec comparator_kick $corner run.log] peak_mv]
+        lappend row [bench::figure [file join $directory kick spec comparator_kick $corner run.log] peak_mv]
     }
     foreach corner $corners {
-        lappend row [figure [file join $directory kick spec comparator_kick $corner run.log] decision_kick_mv]
+        lappend row [bench::figure [file join $directory kick spec comparator_kick $corner run.log] decision_kick_mv]
     }
     set offsets {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
         set log [file join $directory offset spec offset tt_1p20V_27C_sample_$sample run.log]
-        set value [figure $log offset_mv]
+        set value [bench::figure $log offset_mv]
         if {$value ne ""} {
             lappend offsets $value
         }
@@ -165,7 +95,7 @@ foreach point $points {
         lappend row ""
     }
     foreach corner {tt_1p20V_27C ss_1p08V_m40C} {
-        lappend row [figure [file join $directory decision spec comparator_decision $corner run.log] time_ns]
+        lappend row [bench::figure [file join $directory decision spec comparator_decision $corner run.log] time_ns]
     }
     lappend rows $row
 }
@@ -181,5 +111,5 @@ foreach row $rows {
     lappend lines [join $cells " | "]
 }
 set table [join $lines \n]
-write_text [file join $out table.txt] "$table\n"
+bench::write_text [file join $out table.txt] "$table\n"
 puts $table

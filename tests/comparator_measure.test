@@ -5,17 +5,16 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 set work [file join $root build comparator_test]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+source [file join $root scripts bench_copies.tcl]
+namespace import bench::read_text bench::write_text
+
+# Figures printed as "name = value"
+proc printed {log} {
+    return [bench::figures $log]
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+proc value {log name} {
+    return [bench::figure $log $name missing]
 }
 
 # DECK VARIANTS
@@ -34,47 +33,9 @@ proc run_case {name deck instance {extra ""}} {
         error "bench/$deck.sp: comparator instance not found"
     }
     write_text [file join $directory $deck.sp] $text
-    set relative [string range $directory [expr {[string length $::root] + 1}] end]
-    write_text [file join $directory case.toml] [join [list \
-        {include = "signoff/sar_adc.limits.toml"} \
-        {[library]} \
-        {cells = ["strongarm", "cdac", "vcm_hold"]} \
-        {schematic = "spice/{cell}.spice"} \
-        {[[cell]]} \
-        {name = "sg13g2_buf_1"} \
-        {schematic = ""} \
-        {[[bench]]} \
-        "name = \"$deck\"" \
-        "deck = \"$relative/$deck.sp\"" \
-        {}] \n]
-    set here [pwd]
-    cd $::root
-    catch {exec signoff sim [file join $relative case.toml] $deck --corner tt_1p20V_27C --samples 0 -j 1 \
-        --out [file join $relative out] 2>@1}
-    cd $here
+    set config [bench::config $directory {strongarm cdac vcm_hold} [list $deck]]
+    bench::simulate $config $deck tt_1p20V_27C [file join $directory out] 0
     return [file join $directory out spec $deck tt_1p20V_27C run.log]
-}
-
-# Figures printed as "name = value", and the deck's own failure lines
-proc printed {log} {
-    set result [dict create]
-    if {![file exists $log]} {
-        return $result
-    }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc value {log name} {
-    set figures [printed $log]
-    if {[dict exists $figures $name]} {
-        return [dict get $figures $name]
-    }
-    return missing
 }
 
 set plain {xcmp top hold clk q qb vdd 0 strongarm}

@@ -1,0 +1,80 @@
+# Copies of the project's decks run through signoff sim, and the figures they print. Used by the
+# comparator sizing sweep and by the tests of the benches' measurement code.
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    namespace export read_text write_text
+}
+
+proc bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Figures a deck printed as "name = value"; a missing log gives an empty dict.
+proc bench::figures {log} {
+    set result [dict create]
+    if {![file exists $log]} {
+        return $result
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# One figure, or the given stand-in where the deck did not print it
+proc bench::figure {log name {missing ""}} {
+    set values [figures $log]
+    if {[dict exists $values $name]} {
+        return [dict get $values $name]
+    }
+    return $missing
+}
+
+# Project-relative path of a folder inside the project
+proc bench::relative {directory} {
+    variable root
+    return [string range [file normalize $directory] [expr {[string length $root] + 1}] end]
+}
+
+# A configuration in directory that lists the cells and names each copied deck as its own bench
+proc bench::config {directory cells decks} {
+    set lines [list {include = "signoff/sar_adc.limits.toml"} {} {[library]} \
+        "cells = \[\"[join $cells {", "}]\"\]" {schematic = "spice/{cell}.spice"} {} \
+        {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+    foreach deck $decks {
+        lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"[relative $directory]/$deck.sp\""
+    }
+    set path [file join $directory case.toml]
+    write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+# Runs one bench from the project's root; a failed run is left for its missing figures to show.
+proc bench::simulate {config deck corners out {samples ""} {jobs 1}} {
+    variable root
+    set command [list signoff sim [relative $config] $deck --corner [join $corners ,] -j $jobs \
+        --out [relative $out]]
+    if {$samples ne ""} {
+        lappend command --samples $samples
+    }
+    set here [pwd]
+    cd $root
+    set failed [catch {exec {*}$command 2>@1} message]
+    cd $here
+    if {$failed} {
+        puts stderr "$deck in [relative $out]: signoff sim ended with an error ($message)"
+    }
+}
