@@ -123,7 +123,10 @@ Figure                Bench                    Corner                           
 ``offset_mv``         ``offset``               tt, ss, ff, no mismatch          0.29, 0.22, 0.30 mV
 ====================  =======================  ===============================  ======================  =======
 
-The 40 samples have a mean of 0.08 mV. Without mismatch the comparator trips about 0.3 mV
+The 40 samples have a mean of 0.08 mV. The same circuit later gave 2.78 mV in ``signoff run``,
+after the offset deck's fixture moved into a shared include. The mismatch draws follow the order
+of the netlist, so the move drew another 40 samples, and the no-mismatch offset stayed at
+0.29 mV. The two figures show the spread of a 40-sample sigma that the design review expected. Without mismatch the comparator trips about 0.3 mV
 (0.1 LSB) above zero. That systematic part comes from the two inputs' different impedance. The
 top plate returns through the drivers' resistance, while hold is a plain capacitor, so the same
 kick charge moves the top plate further for a moment. A series resistor of about 100 Ohm (the

@@ -58,8 +58,8 @@ on this commit's sources.
 | power | 30 uW at tt | 3.90 uW | schematic | `adc` at tt_1p20V_27C |
 | kickback | 6 mV at every corner, extracted | 3.41, 2.48, 4.48 mV at tt, ss, ff | schematic, not yet extracted | `kickback` at each corner |
 | decision_time | 10 ns at ss, extracted | 3.18 ns | schematic, not yet extracted | `decision` at ss_1p08V_m40C |
-| offset_sigma | 4 mV sigma, 40 samples at tt | 3.09 mV | schematic | `offset` at tt_1p20V_27C, 40 samples |
-| offset_sigma_stretch | 2 mV (stretch) | 3.09 mV, missed | schematic | as above |
+| offset_sigma | 4 mV sigma, 40 samples at tt | 2.78 mV | schematic | `offset` at tt_1p20V_27C, 40 samples |
+| offset_sigma_stretch | 2 mV (stretch) | 2.78 mV, missed | schematic | as above |
 | model_dnl, model_missing_codes, model_sndr, model_agreement | | not built | | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | |
 
