@@ -1,11 +1,11 @@
 Aubit comparator decision time at plus and minus 1.5 mV on the sampled array
 
 * INPUT
-* Four MSB trials: a warm-up and one more 1.5 mV below the trial level (q low), 1.5 mV above it
-* (q high, timed) and below again (q low, timed), so each timed decision has to overturn the one
-* before it. The warm-up lets the bootstrap capacitors charge from their first idle phase. The step
-* at the input is 1.56 mV, so that at least 1.5 mV reaches the comparator through the array's
-* attenuation by its top-plate parasitic; the bench checks what arrives.
+* Four MSB trials: a warm-up and one more below the trial level (q low), one above it (q high,
+* timed) and one below again (q low, timed), so each timed decision has to overturn the one before
+* it. The warm-up lets the bootstrap capacitors charge from their first idle phase. A first run at a
+* nominal step measures what arrives at top minus hold, and the second run sets the step so that
+* at least 1.51 mV arrives whatever the top plate's parasitic. The bench checks what arrives.
 .param step = 1.56m
 vin_src vin_s 0 pwl(0 {vcm + step} 1.7u {vcm + step} 1.71u {vcm - step} 2.7u {vcm - step}
 + 2.71u {vcm + step})
@@ -14,11 +14,47 @@ vin_src vin_s 0 pwl(0 {vcm + step} 1.7u {vcm + step} 1.71u {vcm - step} 2.7u {vc
 .save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(xadc.qb) v(dvdd)
 
 .control
+* ATTENUATION
+* Top minus hold before the two timed trials. The switches' small injection residual shifts both
+* signs alike, so the step is scaled until the smaller side reaches 1.51 mV.
+tran 0.5n 3.56u
+let half = v(dvdd)[0]/2
+let diff = v(xadc.top) - v(xadc.hold)
+let diff_high = 0
+let diff_low = 0
+foreach trial 3 4
+  unlet t_clk
+  meas tran t_clk when v(xadc.clk_cmp_a)=$&half rise=$trial
+  let t_start = t_clk - 0.3n
+  if $trial = 3
+    meas tran diff_high find diff at=$&t_start
+  else
+    meas tran diff_low find diff at=$&t_start
+  end
+end
+let gain = (diff_high - diff_low)/(2*1.56m)
+let arrived = min(diff_high, -diff_low)
+set trusted = 1
+if gain < 0.5 or gain > 1 or arrived < 0.5*1.56m
+  echo "attenuation $&gain or smaller side $&arrived V out of range, so the step is not trusted"
+  set trusted = 0
+  let arrived = 1.56m
+end
+let step_new = 1.56m*1.51m/arrived
+let step_mv = step_new*1e3
+echo "attenuation = $&gain"
+echo "step_mv = $&step_mv"
+alterparam step = $&step_new
+reset
+
 tran 0.5n 3.56u
 let half = v(dvdd)[0]/2
 let diff = v(xadc.top) - v(xadc.hold)
 let slowest = 0
 let failures = 0
+if $trusted = 0
+  let failures = 1
+end
 
 foreach trial 3 4
   unlet t_clk t_low t_q t_qb q_before q_end qb_end diff_before
@@ -50,6 +86,11 @@ foreach trial 3 4
 
   let later = max(t_q, t_qb) - t_clk
   let input_mv = diff_before*1e3
+  if $trial = 3
+    echo "input_pos_mv = $&input_mv"
+  else
+    echo "input_neg_mv = $&input_mv"
+  end
   let time_trial_ns = later*1e9
   echo "trial $trial input $&input_mv mV decided in $&time_trial_ns ns"
   if later > slowest
