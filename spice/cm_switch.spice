@@ -6,11 +6,11 @@
 * drops to vss while off, so a top plate at 0.2 V never forward-biases the well.
 xsw top gate vcm base sg13_lv_nmos w=0.45u l=0.13u ng=1
 + as=0.153p ad=0.153p ps=1.58u pd=1.58u ; W/L 3.5, 2.8 kOhm at ss, about 0.4 fC of channel
-xiso base vdd vss isolbox w=5u l=4u ; holds xsw, xin and xcas
+xiso base vdd vss isolbox w=8.98u l=8.74u ; holds xsw, xin and xcas, as drawn
 
 * BOOTSTRAP
 * boost is charged to vdd while en is low and rides on base, which xin ties to vcm while en is high.
-xcb boost base cap_cmim w=10u l=10u ; 152 fF over about 17 fF of parasitics, 0.9 of vdd at the gate
+xcb boost base cap_cmim w=7u l=7u ; 75 fF over about 17 fF, 0.8 of vdd at the gate, 1.51 V worst across xsw at ff
 xin vcm gate base base sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts base and the well within 1 ns
 xbase base enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -36,10 +36,5 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ESTIMATED WIRE LOADS
-cw_gate gate vss 2f
-cw_boost boost vss 5f ; n-well of xchg and xon included
-cw_base base vss 1f
 
 .ends cm_switch
