@@ -12,7 +12,7 @@ vin_src vin_s 0 pwl(0 {vrefl + 128.5*(vrefh - vrefl)/256} 1.7u {vrefl + 128.5*(v
 .control
 * A 10 ps step limit moved the ff peak by 0.014 mV (4.49 against 4.48 mV) at 70 times the time,
 * so the simulator's own step control is left to follow the kick.
-tran 0.5n 2.56u
+tran 0.5n 2.6u
 let half = v(dvdd)[0]/2
 let diff = v(xadc.top) - v(xadc.hold)
 
@@ -53,6 +53,29 @@ else
     echo "input_mv = $&input_mv"
     echo "decision_kick_mv = $&decision_kick_mv"
     echo "decision_diff_mv = $&decision_diff_mv"
+
+    * RESET KICK
+    * When clk_cmp falls, the precharge throws the top plate once more. Its peak and its settling
+    * to 0.1 LSB are taken against the level 29 ns later, just before the trial's drivers change.
+    * They are datasheet figures, since the next trial's DAC step overlaps them in a conversion.
+    let t_settled = t_low + 29n
+    let t_reset = -1
+    meas tran top_settled find v(xadc.top) at=$&t_settled
+    let reset_dev = abs(v(xadc.top) - top_settled)
+    meas tran reset_peak max reset_dev from=$&t_low to=$&t_settled
+    meas tran t_reset when reset_dev=0.3125m fall=last from=$&t_low to=$&t_settled
+    let reset_kick_mv = reset_peak*1e3
+    echo "reset_kick_mv = $&reset_kick_mv"
+    if t_reset > t_low
+      let reset_settle_ns = (t_reset - t_low)*1e9
+      echo "reset_settle_ns = $&reset_settle_ns"
+    else
+      if reset_peak < 0.3125m
+        echo "reset_settle_ns = 0"
+      else
+        echo "the reset kick did not settle to 0.1 LSB within 29 ns"
+      end
+    end
   end
 end
 .endc
