@@ -1,4 +1,4 @@
-Aubit StrongARM comparator: input offset on array-sized inputs, coarse and fine ramp
+Aubit StrongARM comparator: input offset on the fixture, coarse and fine ramp
 .options method=gear reltol=1e-4
 .param low=-16m high=16m
 

@@ -45,7 +45,7 @@ proc format_figure {value} {
 proc prepare {root directory wpair lpair wtail ltail} {
     file mkdir $directory
     set sizes "wpair=$wpair lpair=$lpair wtail=$wtail ltail=$ltail"
-    foreach deck {offset comparator_decision comparator_kick} {
+    foreach deck {comparator_offset comparator_decision comparator_kick} {
         set text [bench::read_text [file join $root bench $deck.sp]]
         set count [regsub -line {^(xcmp top hold clk q qb vdd 0 strongarm)\s*$} $text "\\1 $sizes" text]
         if {$count != 1} {
@@ -53,7 +53,7 @@ proc prepare {root directory wpair lpair wtail ltail} {
         }
         bench::write_text [file join $directory $deck.sp] $text
     }
-    return [bench::config $directory {strongarm cdac vcm_hold} {offset comparator_decision comparator_kick}]
+    return [bench::config $directory {strongarm cdac vcm_hold} {comparator_offset comparator_decision comparator_kick}]
 }
 
 # RUNS
@@ -71,7 +71,7 @@ foreach point $points {
 
     bench::simulate $config comparator_kick $corners [file join $directory kick] "" $jobs
     bench::simulate $config comparator_decision {tt_1p20V_27C ss_1p08V_m40C} [file join $directory decision] "" $jobs
-    bench::simulate $config offset {tt_1p20V_27C} [file join $directory offset] $samples $jobs
+    bench::simulate $config comparator_offset {tt_1p20V_27C} [file join $directory offset] $samples $jobs
 
     set row [list $name "$wpair/$lpair" "$wtail/$ltail"]
     foreach corner $corners {
@@ -82,7 +82,7 @@ foreach point $points {
     }
     set offsets {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set log [file join $directory offset spec offset tt_1p20V_27C_sample_$sample run.log]
+        set log [file join $directory offset spec comparator_offset tt_1p20V_27C_sample_$sample run.log]
         set value [bench::figure $log offset_mv]
         if {$value ne ""} {
             lappend offsets $value

@@ -44,12 +44,12 @@ set swapped {xcmp hold top clk q qb vdd 0 strongarm}
 # OFFSET
 # A 2 mV source in series with the comparator's inn input moves the trip point by exactly
 # 2 mV in the input that the deck measures (top minus hold), in the direction of its sign.
-set offset_plain [value [run_case offset_plain offset $plain] offset_mv]
-set offset_up [value [run_case offset_up offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
+set offset_plain [value [run_case offset_plain comparator_offset $plain] offset_mv]
+set offset_up [value [run_case offset_up comparator_offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc 2m}] offset_mv]
-set offset_down [value [run_case offset_down offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
+set offset_down [value [run_case offset_down comparator_offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc -2m}] offset_mv]
-set offset_outside [value [run_case offset_outside offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
+set offset_outside [value [run_case offset_outside comparator_offset {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc 30m}] offset_mv]
 
 test offset-known-shift-up {+2 mV in series with inn reads 2 mV higher} -body {

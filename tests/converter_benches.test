@@ -28,7 +28,7 @@ proc replace_line {text pattern replacement source} {
 
 # DECK VARIANTS
 # A case copies the product deck, bench/trials.inc and spice/sar_core.spice into its own folder
-# and changes only the copies: the comparator instance in the core (with any extra lines beside
+# (a deck without the trials includes the core itself) and changes only the copies: the comparator instance in the core (with any extra lines beside
 # it) and, when given, the clock source in the trials. It runs at typical without mismatch. The
 # measurement code under test is the deck's own .control block.
 proc run_case {name deck instance {extra ""} {clock ""}} {
@@ -56,8 +56,13 @@ proc run_case {name deck instance {extra ""} {clock ""}} {
     write_text [file join $directory trials.inc] $trials
 
     set text [read_text [file join $::root bench $deck.sp]]
-    set text [replace_line $text {^\.include \$ROOT/bench/trials\.inc[ \t]*$} \
-        ".include \$ROOT/$relative/trials.inc" bench/$deck.sp]
+    if {[regexp -line {^\.include \$ROOT/bench/trials\.inc} $text]} {
+        set text [replace_line $text {^\.include \$ROOT/bench/trials\.inc[ \t]*$} \
+            ".include \$ROOT/$relative/trials.inc" bench/$deck.sp]
+    } else {
+        set text [replace_line $text {^\.include \$ROOT/spice/sar_core\.spice[ \t]*$} \
+            ".include \$ROOT/$relative/sar_core.spice" bench/$deck.sp]
+    }
     write_text [file join $directory $deck.sp] $text
 
     set config [bench::config $directory {sample_switch cdac vcm_hold cm_switch strongarm ref_driver} [list $deck]]
@@ -108,6 +113,17 @@ test decision-worst-negative {time_ns follows trial 4 (top below hold) when it i
           && [value $decision_neg_slow time_ns] == [dict get $times 4]}
 } -result 1
 
+# 80 fF more on the top plate, about what extraction may add, lowers the attenuation. The step
+# follows it, so at least 1.5 mV still arrives and a time is printed.
+set decision_loaded [run_case decision_loaded decision $standin {cextra top vss 80f}]
+
+test decision-extra-parasitic {with 80 fF more on top the input still reaches 1.5 mV} -body {
+    set positive [value $decision_loaded input_pos_mv]
+    set negative [value $decision_loaded input_neg_mv]
+    expr {$positive >= 1.5 && $positive < 1.53 && $negative <= -1.5 && $negative > -1.53
+          && [value $decision_loaded time_ns] ne "missing"}
+} -result 1
+
 set decision_swapped [run_case decision_swapped decision $swapped]
 
 test decision-swapped-inputs {a comparator of the wrong sign prints no time} -body {
@@ -132,12 +148,42 @@ test kick-known-decision {the stand-in decides after the charge is in, so it see
     expr {$kick ne "missing" && abs($kick - $expected_mv) < 0.15 * $expected_mv}
 } -result 1
 
+# When the clock falls the injector takes its charge back with its own 1 ns time constant, so the
+# reset kick starts from the whole step and settles to 0.1 LSB after ln(step / 0.3125 mV) of it.
+test kick-known-reset {reset_kick_mv is the injected step, settling with the injector's 1 ns} -body {
+    set reset [value $kick_known reset_kick_mv]
+    set settle [value $kick_known reset_settle_ns]
+    set expected_ns [expr {log($expected_mv / 0.3125)}]
+    expr {$reset ne "missing" && $settle ne "missing" && abs($reset - $expected_mv) < 0.15 * $expected_mv
+          && abs($settle - $expected_ns) < 0.5}
+} -result 1
+
 # Two clock pulses only, so the measured third one never comes
 set kick_no_clock [run_case kick_no_clock kickback $standin "" \
     {vclk_cmp clk_cmp 0 pwl(0 0 500n 0 500.5n {vdd} 531.25n {vdd} 531.75n 0 1.5u 0 1.5005u {vdd} 1.53125u {vdd} 1.53175u 0)}]
 
 test kick-no-third-clock {a run without the measured clock edge prints no peak} -body {
     value $kick_no_clock peak_mv
+} -result missing
+
+# OFFSET
+# The real comparator with a source in series with its inn input: +-2 mV moves the trip point
+# by exactly that much in the measured top minus hold, and 30 mV lies beyond the ramp.
+set offset_plain [value [run_case offset_plain offset {xcmp top hold clk q qb vdd vss strongarm}] offset_mv]
+set offset_up [value [run_case offset_up offset $shifted {vshift hold_shifted hold dc 2m}] offset_mv]
+set offset_down [value [run_case offset_down offset $shifted {vshift hold_shifted hold dc -2m}] offset_mv]
+set offset_outside [value [run_case offset_outside offset $shifted {vshift hold_shifted hold dc 30m}] offset_mv]
+
+test offset-known-shift-up {+2 mV in series with inn reads 2 mV higher} -body {
+    expr {$offset_plain ne "missing" && $offset_up ne "missing" && abs($offset_up - $offset_plain - 2.0) < 0.1}
+} -result 1
+
+test offset-known-shift-down {-2 mV in series with inn reads 2 mV lower} -body {
+    expr {$offset_plain ne "missing" && $offset_down ne "missing" && abs($offset_down - $offset_plain + 2.0) < 0.1}
+} -result 1
+
+test offset-outside-ramp {an offset beyond the ramp prints no figure} -body {
+    set offset_outside
 } -result missing
 
 cleanupTests
