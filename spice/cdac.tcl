@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # Types out spice/cdac.spice: one cap_cmim instance a unit, so that every unit draws its own mismatch.
-# Usage: tclsh spice/cdac.tcl ?output?
+# Usage: tclsh spice/cdac.tcl ?output? ?unit_side?
 
 set unit_side 3.2u  ;# 15.9 fF, 4.06 pF in all: kT/C under 36 uV, and about 0.05 LSB of mid-code error sigma from the kit's 1 % um
+if {$argc > 1} {
+    set unit_side [lindex $argv 1]
+}
 set groups {b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 bd 1}
 set output [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] cdac.spice]}]
 

@@ -8,11 +8,4 @@ xsw_hold hold vcm sample_top vdd vss cm_switch
 
 xcmp top hold clk q qb vdd vss strongarm
 
-* ESTIMATED WIRE LOADS
-* TopMetal1 strap over the array to the comparator, against the short hold route. vcm_hold carries
-* the difference, so both inputs see the same capacitance.
-cw_top top vss 100f
-cw_hold hold vss 30f
-cw_q q vss 5f
-cw_qb qb vss 5f
 .ends sar_core

@@ -1,17 +1,27 @@
-.subckt strongarm inp inn clk q qb vdd vss wpair=6u lpair=0.5u wtail=0.15u ltail=0.6u
+.subckt strongarm inp inn clk q qb vdd vss wpair=6u lpair=0.5u nf=2 wtail=0.15u ltail=0.6u
 
 * INPUT PAIR AND TAIL
-* Junction areas follow the kit's two-finger rule (shared drain in the middle).
-xm_inp dip inp tail vss sg13_lv_nmos w={wpair} l={lpair} ng=2
-+ ad={0.19u*wpair} as={0.34u*wpair} pd={wpair+0.76u} ps={2*wpair+1.36u} ; 3 um2 for 3.2 mV pair sigma, kick under 5 mV at ff
-xm_inn din inn tail vss sg13_lv_nmos w={wpair} l={lpair} ng=2
-+ ad={0.19u*wpair} as={0.34u*wpair} pd={wpair+0.76u} ps={2*wpair+1.36u} ; 3 um2 for 3.2 mV pair sigma, kick under 5 mV at ff
+* Each input device is two halves of nf fingers, drawn crosswise as a common-centroid quad. Junction
+* areas follow the kit's rule for an even finger count (drains shared, sources at both ends).
+.param wf = {wpair/2/nf}
+.param pad = {nf/2*0.38u*wf} pas = {(0.68u + (nf/2 - 1)*0.38u)*wf}
+.param ppd = {nf*(wf + 0.38u)} pps = {4*(wf + 0.34u) + (nf - 2)*(wf + 0.38u)}
+xm_inp_a dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
++ ad={pad} as={pas} pd={ppd} ps={pps} ; 3 um2 a device for 3.2 mV pair sigma, kick under 5 mV at ff
+xm_inp_b dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
++ ad={pad} as={pas} pd={ppd} ps={pps}
+xm_inn_a din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
++ ad={pad} as={pas} pd={ppd} ps={pps}
+xm_inn_b din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
++ ad={pad} as={pas} pd={ppd} ps={pps}
 
 * The tail is a narrow long device on purpose. It limits the current, so the drain nodes
 * integrate over about 1 ns, longer than the top plate's own time constant through the
 * reference drivers, and its small gate couples little of the clock edge into the pair.
+* Under 0.3 um the kit's contacts are wider than the gate, so the diffusion is 0.3 um wide.
 xm_tail tail clk vss vss sg13_lv_nmos w={wtail} l={ltail} ng=1
-+ ad={0.34u*wtail} as={0.34u*wtail} pd={2*wtail+0.68u} ps={2*wtail+0.68u}
++ ad={0.34u*max(wtail, 0.3u) - (wtail < 0.3u ? 0.0015p : 0)} as={0.34u*max(wtail, 0.3u) - (wtail < 0.3u ? 0.0015p : 0)}
++ pd={wtail < 0.3u ? 1.34u : 2*wtail + 0.68u} ps={wtail < 0.3u ? 1.34u : 2*wtail + 0.68u}
 
 * CROSS-COUPLED LATCH
 * outn sits above the inp device, so it falls first when inp is above inn.
@@ -65,12 +75,4 @@ xm_norqb_p1 norqb set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm_norqb_p2 qb q norqb vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ESTIMATED WIRE LOADS
-cw_outn outn vss 2f
-cw_outp outp vss 2f
-cw_dip dip vss 1f
-cw_din din vss 1f
-cw_tail tail vss 2f
-cw_set set vss 1f
-cw_reset reset vss 1f
 .ends strongarm
