@@ -2,10 +2,11 @@ BUILD := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+PYTHON_EXE ?= python3
 
-.PHONY: all cosim cdac sim test blocks check-ctrl check-scripts synth-ctrl clean
+.PHONY: all cosim cdac layout pex sim test blocks crossings loads check-ctrl check-scripts check-rules synth-ctrl clean
 
-all: cosim cdac
+all: cosim cdac pex
 
 ADC_RUN := $(BUILD)/signoff/sar_adc.sim.adc/spec/adc/tt_1p20V_27C
 
@@ -14,8 +15,9 @@ sim: cosim
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20V_27C
 	@cat $(ADC_RUN)/post.log
 
-test: all check-scripts check-ctrl
-	signoff run signoff/sar_adc.toml
+test: all check-scripts check-rules check-ctrl
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) sar_core
+	for config in signoff/*.toml; do signoff run $$config || exit 1; done
 
 # Block benches that no row of the specification binds, at every corner. Outside CI.
 blocks:
@@ -23,14 +25,55 @@ blocks:
 	  signoff sim signoff/sar_adc.toml $$bench --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_105C || exit 1; \
 	done
 
+# Each block's shortest bench at the supply, temperature and passive crossings. Outside CI.
+crossings: all
+	tclsh scripts/crossings.tcl
+
+# The converter benches with the core's extracted wire loads at half and one and a half times.
+loads: all
+	tclsh scripts/wire_loads.tcl
+
 check-scripts:
 	tclsh tests/all.tcl
+
+check-rules:
+	$(PYTHON_EXE) -m unittest tests/test_layout_rules.py
 
 # The array netlist is generated; this fails when the committed copy is stale.
 cdac:
 	@mkdir -p $(BUILD)
 	tclsh spice/cdac.tcl $(BUILD)/cdac.spice
 	cmp $(BUILD)/cdac.spice spice/cdac.spice
+
+# DRAWN CORE
+# The layout script reads its sizes from the core's netlists. Magic's extraction of it, with the
+# isolated wells that Magic does not extract added back, is the netlist the benches simulate.
+GDS := $(BUILD)/gds/sar_core.gds
+CORE_NETLISTS := spice/sar_core.spice spice/cdac.spice spice/vcm_hold.spice spice/cm_switch.spice spice/strongarm.spice
+PEX_DIR := $(BUILD)/pex
+CORE_PEX := $(PEX_DIR)/sar_core.spice
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(GDS)
+
+$(GDS): layout/sar_core.py $(CORE_NETLISTS)
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sar_core.py -rd output=$@ > $(BUILD)/gds/sar_core.log 2>&1 \
+	  || { cat $(BUILD)/gds/sar_core.log; rm -f $@; exit 1; }
+
+pex: $(CORE_PEX)
+
+$(CORE_PEX): $(GDS) layout/extract.toml scripts/add_wells.tcl
+	rm -rf $(PEX_DIR)
+	mkdir -p $(PEX_DIR)/schematic
+	cp spice/sar_core.spice spice/cdac.spice spice/vcm_hold.spice spice/strongarm.spice $(PEX_DIR)/schematic/
+	sed '/^xiso /d' spice/cm_switch.spice > $(PEX_DIR)/schematic/cm_switch.spice
+	signoff extract layout/extract.toml sar_core > $(PEX_DIR)/extract.log 2>&1 || { cat $(PEX_DIR)/extract.log; exit 1; }
+	tclsh scripts/add_wells.tcl $(BUILD)/extracted/sar_core.spice $@
+
+# Picture of the drawn core for the documents
+doc/sar_core.png: $(GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(GDS) $@ 1100 1060
 
 cosim: $(COSIM_LIB)
 

@@ -103,6 +103,50 @@ kickback limit at ff, and the 4 um pair's offset is too close to the 4 mV limit 
 statistic. The pair's W/L of 12 is below the 16 that the plan set for speed, since the decision
 time at ss is 3.2 ns against the 10 ns limit.
 
+The unit capacitor as the second axis
+-------------------------------------
+
+The first sweep held the array at its 16 fF unit. The peak kick grows with the pair's gate area
+and falls with the array's capacitance, and the offset falls with the square root of the pair's
+area, so the offset can only come down at a fixed kick if the unit grows with the pair. We ran
+``scripts/unit_sweep.tcl`` over three units, each with the pair (and tail) that its kick budget
+allows. The reference drivers and the top-plate switch are scaled with the unit, so their time
+constants stay at 0.3 ns and about 40 ns, and the hold is sized to match the array. Every figure
+comes from the whole analog side on the schematic, before the core was drawn, with the estimated
+wire loads of that time (100 fF on the top plate, 30 fF on hold) and the 75 fF bootstrap
+capacitor. Peaks and kicks at the decision instant are in mV from the kickback bench, the offset
+sigma is over 40 seeded samples at tt from the offset bench, the decision time in ns is at ss, and
+the power in uW is the adc bench's at tt.
+
+========  =========  =============  ============  ================  ===================  ======  =====  =====  =================
+Point     Unit       Pair (fingers) Tail          Peak tt, ss, ff   Kick tt, ss, ff      Offset  Time   Power  Array outline
+========  =========  =============  ============  ================  ===================  ======  =====  =====  =================
+u16       3.2 um,    6 / 0.5 (2)    0.15 / 0.6    3.39, 2.48, 4.48  0.17, -0.05, 0.21    2.90    3.17   3.90   113.6 x 108.0 um
+          15.9 fF
+u32       4.5 um,    12 / 0.5 (4)   0.3 / 0.6     3.30, 2.40, 4.43  -0.09, -0.29, 0.10   2.05    2.37   6.78   not drawn
+          31.1 fF
+u48       5.5 um,    18 / 0.5 (4)   0.45 / 0.6    3.38, 2.42, 4.50  -0.34, -0.31, -0.06  1.71    2.04   9.69   155.0 x 149.4 um
+          46.3 fF
+u48 tail  5.5 um,    18 / 0.5 (4)   0.15 / 0.6    3.24, 2.36, 4.44  0.06, -0.11, 0.12    1.67    3.96   9.69   155.0 x 149.4 um
+          46.3 fF
+========  =========  =============  ============  ================  ===================  ======  =====  =====  =================
+
+The array outline holds the units, the dummy ring, the group bus and the top-plate bar, as drawn
+by ``layout/sar_core.py`` at that unit. The first offset run of u32 lost one sample to "timestep
+too small" and was run again with the tolerances now in the configurations (the figure above).
+The u48 decision time first printed nothing, because the step of the decision bench was set from
+the mean of both signs and the injection residual left 1.488 mV on one side. The bench now sets
+the step from the smaller side, and both u48 points were run again.
+
+The kick stays near 4.5 mV at ff at every point, so the ratio of pair area to unit capacitance
+holds it as expected. We chose u48 with the tail scaled with the pair (18 um / 0.5 um pair,
+0.45 um / 0.6 um tail). It is the only point that meets the 2 mV stretch row on the schematic,
+with the ff peak at 4.50 mV and the decision at ss at 2.0 ns. The narrow tail saves 0.06 mV of
+kick but doubles the decision time, because three times the drain capacitance now hangs on the
+same current. The stretch costs about 2.5 times the reference charge (9.7 uW against 3.9 uW at
+tt, still a third of the 30 uW limit) and about 1.9 times the array's area (23,200 um2 against
+12,300 um2). The hold grows with the array to 16 units of 22.4 um.
+
 Results at the chosen point
 ---------------------------
 

@@ -53,7 +53,7 @@ proc bench::relative {directory} {
 proc bench::config {directory cells decks} {
     set lines [list {include = "signoff/sar_adc.limits.toml"} {} {[library]} \
         "cells = \[\"[join $cells {", "}]\"\]" {schematic = "spice/{cell}.spice"} {} \
-        {[spice]} {options = "abstol=1e-14"} {} {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+        {[spice]} {options = "abstol=1e-14 chgtol=1e-16 rshunt=1e12"} {} {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
     foreach deck $decks {
         lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"[relative $directory]/$deck.sp\""
     }

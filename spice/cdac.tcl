@@ -2,7 +2,7 @@
 # Types out spice/cdac.spice: one cap_cmim instance a unit, so that every unit draws its own mismatch.
 # Usage: tclsh spice/cdac.tcl ?output? ?unit_side?
 
-set unit_side 3.2u  ;# 15.9 fF, 4.06 pF in all: kT/C under 36 uV, and about 0.05 LSB of mid-code error sigma from the kit's 1 % um
+set unit_side 5.5u  ;# 46.3 fF, 11.8 pF in all: three times the first 16 fF unit, so an 18 um input pair kicks the top plate no more than a 6 um pair did
 if {$argc > 1} {
     set unit_side [lindex $argv 1]
 }

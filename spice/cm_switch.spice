@@ -4,9 +4,9 @@
 * The switch sits in an isolated p-well tied to the bottom of the bootstrap capacitor (base). Its
 * body then follows vcm while on, so the boosted gate never sees more than vdd to the body, and
 * drops to vss while off, so a top plate at 0.2 V never forward-biases the well.
-xsw top gate vcm base sg13_lv_nmos w=0.45u l=0.13u ng=1
-+ as=0.153p ad=0.153p ps=1.58u pd=1.58u ; W/L 3.5, 2.8 kOhm at ss, about 0.4 fC of channel
-xiso base vdd vss isolbox w=8.98u l=8.74u ; holds xsw, xin and xcas, as drawn
+xsw top gate vcm base sg13_lv_nmos w=1.31u l=0.13u ng=1
++ as=0.4454p ad=0.4454p ps=3.3u pd=3.3u ; W/L 10, 1.5 kOhm at ss: 18 ns on the 12 pF top plate
+xiso base vdd vss isolbox w=9.29u l=8.74u ; holds xsw, xin and xcas, as drawn
 
 * BOOTSTRAP
 * boost is charged to vdd while en is low and rides on base, which xin ties to vcm while en is high.

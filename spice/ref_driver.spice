@@ -1,8 +1,8 @@
-.subckt ref_driver out pg ng vrefh vrefl vdd vss wp=20u ngp=8 wn=8u ngn=4
-* Sizes are set per group by sar_adc. The defaults are the MSB group: 150 Ohm at ss, 1.08 V, -40 C
+.subckt ref_driver out pg ng vrefh vrefl vdd vss wp=58.28u ngp=8 wn=23.32u ngn=4
+* Sizes are set per group by sar_adc. The defaults are the MSB group: 52 Ohm at ss, 1.08 V, -40 C
 * (3.06 kOhm um PMOS at 1.0 V of gate drive, 1.26 kOhm um NMOS at 0.88 V), which holds the array's
-* return resistance near 75 Ohm and its time constant near 0.3 ns, so the comparator's kick current
-* adds little to the plain charge step on the top plate.
+* return resistance near 26 Ohm and its time constant near 0.3 ns on 11.8 pF, so the comparator's
+* kick current adds little to the plain charge step on the top plate.
 * Junction areas follow the kit's layout rule: ng = 1, or an even ng with the drain shared.
 .param zo = 0.34u zi = 0.38u
 

@@ -46,30 +46,31 @@ xss0 vin b0 sample_0 vdd vss sample_switch
 xssd vin bd sample_d vdd vss sample_switch
 
 * REFERENCE DRIVERS
-* Widths scale with the group down to 0.3 um, so every group settles in 0.3 ns or less.
-xdrv7 b7 pg7 ng7 vrefh vrefl vdd vss ref_driver wp=20u ngp=8 wn=8u ngn=4
-xdrv6 b6 pg6 ng6 vrefh vrefl vdd vss ref_driver wp=10u ngp=4 wn=4u ngn=2
-xdrv5 b5 pg5 ng5 vrefh vrefl vdd vss ref_driver wp=5u ngp=2 wn=2u ngn=1
-xdrv4 b4 pg4 ng4 vrefh vrefl vdd vss ref_driver wp=2.5u ngp=1 wn=1u ngn=1
-xdrv3 b3 pg3 ng3 vrefh vrefl vdd vss ref_driver wp=1.25u ngp=1 wn=0.5u ngn=1
-xdrv2 b2 pg2 ng2 vrefh vrefl vdd vss ref_driver wp=0.65u ngp=1 wn=0.3u ngn=1
-xdrv1 b1 pg1 ng1 vrefh vrefl vdd vss ref_driver wp=0.3u ngp=1 wn=0.3u ngn=1
-xdrv0 b0 pg0 ng0 vrefh vrefl vdd vss ref_driver wp=0.3u ngp=1 wn=0.3u ngn=1
+* Widths scale with the group down to 0.87 um, so every group settles in 0.3 ns or less on the
+* 46 fF unit.
+xdrv7 b7 pg7 ng7 vrefh vrefl vdd vss ref_driver wp=58.28u ngp=8 wn=23.32u ngn=4
+xdrv6 b6 pg6 ng6 vrefh vrefl vdd vss ref_driver wp=29.14u ngp=4 wn=11.66u ngn=2
+xdrv5 b5 pg5 ng5 vrefh vrefl vdd vss ref_driver wp=14.57u ngp=2 wn=5.83u ngn=1
+xdrv4 b4 pg4 ng4 vrefh vrefl vdd vss ref_driver wp=7.29u ngp=1 wn=2.91u ngn=1
+xdrv3 b3 pg3 ng3 vrefh vrefl vdd vss ref_driver wp=3.64u ngp=1 wn=1.46u ngn=1
+xdrv2 b2 pg2 ng2 vrefh vrefl vdd vss ref_driver wp=1.89u ngp=1 wn=0.87u ngn=1
+xdrv1 b1 pg1 ng1 vrefh vrefl vdd vss ref_driver wp=0.87u ngp=1 wn=0.87u ngn=1
+xdrv0 b0 pg0 ng0 vrefh vrefl vdd vss ref_driver wp=0.87u ngp=1 wn=0.87u ngn=1
 * The dummy never drives vrefh, so its PMOS gate is tied off to vdd.
-xdrvd bd vdd ngd vrefh vrefl vdd vss ref_driver wp=0.3u ngp=1 wn=0.3u ngn=1
+xdrvd bd vdd ngd vrefh vrefl vdd vss ref_driver wp=0.87u ngp=1 wn=0.87u ngn=1
 
 xcore b7 b6 b5 b4 b3 b2 b1 b0 bd top hold vcm clk_cmp_a sample_top_a q qb vdd vss sar_core
 
 * ESTIMATED WIRE LOADS
-* Bottom-plate routes grow with the group, about 0.3 fF a unit on Metal2 to Metal4 plus 5 fF of
-* stub, with the MIM bottom plate's own area to the substrate included.
-cw_b7 b7 vss 43f
-cw_b6 b6 vss 24f
-cw_b5 b5 vss 15f
-cw_b4 b4 vss 10f
-cw_b3 b3 vss 7f
-cw_b2 b2 vss 6f
-cw_b1 b1 vss 6f
+* The routes inside the array are in the core's extraction. What is left is the stub from each
+* group pin at the core's edge to its driver and sampling gate, about 20 um of Metal4.
+cw_b7 b7 vss 5f
+cw_b6 b6 vss 5f
+cw_b5 b5 vss 5f
+cw_b4 b4 vss 5f
+cw_b3 b3 vss 5f
+cw_b2 b2 vss 5f
+cw_b1 b1 vss 5f
 cw_b0 b0 vss 5f
 cw_bd bd vss 5f
 cw_sample_top sample_top_a vss 10f

@@ -1,4 +1,4 @@
-.subckt strongarm inp inn clk q qb vdd vss wpair=6u lpair=0.5u nf=2 wtail=0.15u ltail=0.6u
+.subckt strongarm inp inn clk q qb vdd vss wpair=18u lpair=0.5u nf=4 wtail=0.45u ltail=0.6u
 
 * INPUT PAIR AND TAIL
 * Each input device is two halves of nf fingers, drawn crosswise as a common-centroid quad. Junction
@@ -7,7 +7,7 @@
 .param pad = {nf/2*0.38u*wf} pas = {(0.68u + (nf/2 - 1)*0.38u)*wf}
 .param ppd = {nf*(wf + 0.38u)} pps = {4*(wf + 0.34u) + (nf - 2)*(wf + 0.38u)}
 xm_inp_a dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
-+ ad={pad} as={pas} pd={ppd} ps={pps} ; 3 um2 a device for 3.2 mV pair sigma, kick under 5 mV at ff
++ ad={pad} as={pas} pd={ppd} ps={pps} ; 9 um2 a device for a 1.7 mV sigma, kick 4.5 mV at ff on the 46 fF unit
 xm_inp_b dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
 + ad={pad} as={pas} pd={ppd} ps={pps}
 xm_inn_a din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
@@ -15,9 +15,9 @@ xm_inn_a din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
 xm_inn_b din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
 + ad={pad} as={pas} pd={ppd} ps={pps}
 
-* The tail is a narrow long device on purpose. It limits the current, so the drain nodes
-* integrate over about 1 ns, longer than the top plate's own time constant through the
-* reference drivers, and its small gate couples little of the clock edge into the pair.
+* The tail is long and scales with the pair, a fortieth of its width. It limits the current, so
+* the drain nodes integrate over about 1 ns, longer than the top plate's own time constant
+* through the reference drivers, and its small gate couples little of the clock edge into the pair.
 * Under 0.3 um the kit's contacts are wider than the gate, so the diffusion is 0.3 um wide.
 xm_tail tail clk vss vss sg13_lv_nmos w={wtail} l={ltail} ng=1
 + ad={0.34u*max(wtail, 0.3u) - (wtail < 0.3u ? 0.0015p : 0)} as={0.34u*max(wtail, 0.3u) - (wtail < 0.3u ? 0.0015p : 0)}

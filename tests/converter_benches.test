@@ -132,9 +132,13 @@ test decision-swapped-inputs {a comparator of the wrong sign prints no time} -bo
 
 # KICK
 # The injector puts 20 fF times the 1.2 V clock swing onto the top plate. The stand-in kicks
-# nothing itself, and the top plate holds 256 units of 15.87 fF and its 100 fF strap.
+# nothing itself, and the top plate holds 256 units of the array's unit side (1.5 fF/um2 and
+# 40 aF/um of edge).
 set injection 20e-15
-set top_capacitance [expr {256 * 15.87e-15 + 100e-15}]
+if {![regexp {cap_cmim w=([0-9.]+)u} [read_text [file join $root spice cdac.spice]] -> side]} {
+    error "spice/cdac.spice: no unit found"
+}
+set top_capacitance [expr {256 * (1.5 * $side * $side + 0.16 * $side) * 1e-15}]
 set expected_mv [expr {1e3 * 1.2 * $injection / ($top_capacitance + $injection)}]
 set kick_known [run_case kick_known kickback $standin {xinject top clk vss converter_injector}]
 

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/crossings.tcl   (from the project root; make crossings)
+# Each block's shortest bench at the crossings that the specification's ranges allow, outside CI.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build crossings]
+source [file join $root scripts bench_copies.tcl]
+namespace import bench::write_text
+
+# CROSSING CORNERS
+# name, process, vdd, temperature, passives
+set corners {
+    {ff_1p08V_105C ff 1.08 105 bcs}
+    {ss_1p32V_m40C ss 1.32 -40 wcs}
+    {ss_1p08V_105C ss 1.08 105 wcs}
+    {ff_1p32V_m40C ff 1.32 -40 bcs}
+    {ss_1p08V_m40C_bcs ss 1.08 -40 bcs}
+    {ff_1p32V_105C_wcs ff 1.32 105 wcs}
+}
+
+# Bench, the figures read from it, and the block each stands for
+set benches {
+    switch   {sample_ron_max_kohm cm_ron_max_kohm inject_step_mv off_leak_na} {sample_switch, cm_switch}
+    kickback {peak_mv decision_kick_mv reset_kick_mv}                        {ref_driver, cdac, strongarm}
+    decision {time_ns input_pos_mv input_neg_mv}                             {strongarm}
+    stress   {max_v}                                                         {cm_switch, strongarm}
+}
+
+file mkdir $out
+set lines [list {include = "signoff/sar_adc.toml"}]
+foreach corner $corners {
+    lassign $corner name process vdd temp passives
+    lappend lines {} {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" "temp = $temp" \
+        "res = \"$passives\"" "cap = \"$passives\"" "hbt = \"$passives\"" \
+        {params = {vrefh = 1.0, vrefl = 0.2, vcm = 0.6}}
+}
+set config [file join $out crossings.toml]
+write_text $config "[join $lines \n]\n"
+
+set names {}
+foreach corner $corners {
+    lappend names [lindex $corner 0]
+}
+
+cd $root
+set table [list "| bench | blocks | figure | [join $names { | }] |" "|[string repeat { --- |} [expr {3 + [llength $names]}]]"]
+foreach {bench figures blocks} $benches {
+    bench::simulate $config $bench $names [file join $out $bench] "" 4
+    foreach figure $figures {
+        set row [list $bench $blocks $figure]
+        foreach name $names {
+            set log [file join $out $bench spec $bench $name run.log]
+            if {$bench eq "stress"} {
+                set log [file join $out $bench spec $bench $name post.log]
+            }
+            set value [bench::figure $log $figure]
+            lappend row [expr {$value eq "" ? "failed" : [format %.4g $value]}]
+        }
+        lappend table "| [join $row { | }] |"
+    }
+}
+write_text [file join $out table.md] "[join $table \n]\n"
+puts [join $table \n]
