@@ -21,8 +21,8 @@ test: all check-scripts check-rules check-ctrl
 
 # Block benches that no row of the specification binds, at every corner. Outside CI.
 blocks:
-	for bench in switch comparator_decision comparator_kick; do \
-	  signoff sim signoff/sar_adc.toml $$bench --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_105C || exit 1; \
+	for bench in switch noise comparator_decision comparator_kick; do \
+	  signoff sim bench/blocks.toml $$bench --corner tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_105C || exit 1; \
 	done
 
 # Each block's shortest bench at the supply, temperature and passive crossings. Outside CI.

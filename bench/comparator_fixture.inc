@@ -1,8 +1,8 @@
 * Array-sized inputs of the comparator. Each bottom-plate group returns to the node level
-* through its driver's resistance, about 200 Ohm for the MSB and scaled with weight, so every
-* group has the same time constant. The top plate and hold take their DC level from VCM through
-* 10 MOhm, whose 40 us time constant is long against every run. The deck places the comparator
-* between top and hold, and drives level and clk.
+* through its driver's resistance, about 69 Ohm for the MSB on the 46 fF unit and scaled with
+* weight, so every group has the same time constant. The top plate and hold take their DC
+* level from VCM through 10 MOhm, whose 120 us time constant is long against every run. The deck
+* places the comparator between top and hold, and drives level and clk.
 
 * SUPPLIES AND LEVELS
 vdd vdd 0 {vdd}
@@ -13,15 +13,15 @@ ccm vcm 0 100p
 
 * TOP PLATE
 xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd cdac
-rb7 b7 level 200
-rb6 b6 level 400
-rb5 b5 level 800
-rb4 b4 level 1.6k
-rb3 b3 level 3.2k
-rb2 b2 level 6.4k
-rb1 b1 level 12.8k
-rb0 b0 level 25.6k
-rbd bd level 25.6k
+rb7 b7 level 69
+rb6 b6 level 137
+rb5 b5 level 275
+rb4 b4 level 549
+rb3 b3 level 1.1k
+rb2 b2 level 2.2k
+rb1 b1 level 4.4k
+rb0 b0 level 8.8k
+rbd bd level 8.8k
 rdc_top top vcm 10meg
 
 * HOLD

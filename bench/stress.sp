@@ -31,26 +31,27 @@ cw_q q 0 5f
 .options method=gear reltol=1e-4
 
 * NODES OF THE JUDGED DEVICES
-* Both cm_switch instances (top plate and hold) and the comparator's input pair. The node list and
-* its order are what scripts/stress_post.tcl reads.
+* Both cm_switch instances (top plate and hold) and the comparator's input pair. The core is the
+* extracted netlist, which is flat and names an inner net instance_net. scripts/stress_post.tcl
+* reads the table that wrdata writes.
 .save v(vdd) v(vcm) v(xadc.top) v(xadc.hold) v(xadc.sample_top_a)
-+ v(xadc.xcore.xsw_top.gate) v(xadc.xcore.xsw_top.base) v(xadc.xcore.xsw_top.casc)
-+ v(xadc.xcore.xsw_top.boost) v(xadc.xcore.xsw_top.pgate) v(xadc.xcore.xsw_top.enb)
-+ v(xadc.xcore.xsw_hold.gate) v(xadc.xcore.xsw_hold.base) v(xadc.xcore.xsw_hold.casc)
-+ v(xadc.xcore.xsw_hold.boost) v(xadc.xcore.xsw_hold.pgate) v(xadc.xcore.xsw_hold.enb)
-+ v(xadc.xcore.xcmp.dip) v(xadc.xcore.xcmp.din) v(xadc.xcore.xcmp.tail)
++ v(xadc.xcore.xsw_top_gate) v(xadc.xcore.xsw_top_base) v(xadc.xcore.xsw_top_casc)
++ v(xadc.xcore.xsw_top_boost) v(xadc.xcore.xsw_top_pgate) v(xadc.xcore.xsw_top_enb)
++ v(xadc.xcore.xsw_hold_gate) v(xadc.xcore.xsw_hold_base) v(xadc.xcore.xsw_hold_casc)
++ v(xadc.xcore.xsw_hold_boost) v(xadc.xcore.xsw_hold_pgate) v(xadc.xcore.xsw_hold_enb)
++ v(xadc.xcore.xcmp_dip) v(xadc.xcore.xcmp_din) v(xadc.xcore.xcmp_tail)
 
 .control
-tran 0.2n 5.1u uic
+tran 0.5n 5.1u uic
 set wr_vecnames
 set wr_singlescale
 option numdgt = 6
 wrdata stress.dat v(vdd) v(vcm) v(xadc.top) v(xadc.hold) v(xadc.sample_top_a)
-+ v(xadc.xcore.xsw_top.gate) v(xadc.xcore.xsw_top.base) v(xadc.xcore.xsw_top.casc)
-+ v(xadc.xcore.xsw_top.boost) v(xadc.xcore.xsw_top.pgate) v(xadc.xcore.xsw_top.enb)
-+ v(xadc.xcore.xsw_hold.gate) v(xadc.xcore.xsw_hold.base) v(xadc.xcore.xsw_hold.casc)
-+ v(xadc.xcore.xsw_hold.boost) v(xadc.xcore.xsw_hold.pgate) v(xadc.xcore.xsw_hold.enb)
-+ v(xadc.xcore.xcmp.dip) v(xadc.xcore.xcmp.din) v(xadc.xcore.xcmp.tail)
++ v(xadc.xcore.xsw_top_gate) v(xadc.xcore.xsw_top_base) v(xadc.xcore.xsw_top_casc)
++ v(xadc.xcore.xsw_top_boost) v(xadc.xcore.xsw_top_pgate) v(xadc.xcore.xsw_top_enb)
++ v(xadc.xcore.xsw_hold_gate) v(xadc.xcore.xsw_hold_base) v(xadc.xcore.xsw_hold_casc)
++ v(xadc.xcore.xsw_hold_boost) v(xadc.xcore.xsw_hold_pgate) v(xadc.xcore.xsw_hold_enb)
++ v(xadc.xcore.xcmp_dip) v(xadc.xcore.xcmp_din) v(xadc.xcore.xcmp_tail)
 let top_min = vecmin(v(xadc.top))
 let top_max = vecmax(v(xadc.top))
 echo "top plate between $&top_min V and $&top_max V"

@@ -113,3 +113,68 @@ otherwise.
      - Each timed decision follows one of the opposite sign, and the bench checks q before the clock.
        The latch is a NOR latch after the inverters, which holds through reset.
      - decision bench at ss.
+
+Review of the first converter
+-----------------------------
+
+The converter as first built (whole analog side on transistors, schematic) was reviewed again,
+with four cases simulated on copies. Each finding below has its fix and the run that covers it.
+Figures come from the extracted core in ``signoff run signoff/sar_adc.toml`` unless the row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The decision bench stepped a fixed 1.56 mV and refused a figure unless 1.5 mV arrived. With
+       80 fF more on the top plate only 1.494 mV arrived at ss, so extraction could void the row.
+     - high
+     - A first run measures what reaches top minus hold at both signs, and the second sets the
+       step so that the smaller side gets 1.51 mV. The bench prints both inputs.
+     - ``decision-extra-parasitic`` in tests/converter_benches.test (80 fF more on top, at least
+       1.5 mV arrives). Extracted at ss: +1.556 mV and -2.074 mV arrive, 3.93 ns.
+   * - R2
+     - With the core's wire loads moved, decks stopped with "timestep too small" on a diode of the
+       top-plate switch's isolated well, at ordinary voltages.
+     - medium
+     - Traced to numerical stops of about one run in forty (the well diode, the decoupled vrefh
+       node), each cleared by any small tolerance change. The configurations set abstol=1e-14,
+       chgtol=1e-16 and rshunt=1e12 (failure notes, Simulator).
+     - ``make loads``: the converter benches with every extracted wire capacitance of the core at
+       0.5 and 1.5 times (the note "Crossings and wire loads").
+   * - R3
+     - sample and sample_top rise together, the bottom plates jump to the new input and throw the
+       top plate. At ff the top plate dipped to 0.205 V under a gate near 1.79 V, 1.585 V across
+       the switch's oxide against 1.65 V (SG13G2 Process Specification, section 2.1).
+     - medium
+     - Closing the top plate one cycle before the bottom plates was tried and gave 1.609 V, since
+       the bottom plates still outrun the switch. The bootstrap capacitor was cut from 152 fF to
+       75 fF, so the gate rises to 0.8 of vdd over vcm instead of 0.9 (1.51 V worst on the
+       schematic at ff). The top-plate switch's on-resistance at ss rose to 3.6 kOhm at vcm for
+       the old width, under the 11.7 kOhm budget.
+     - Own row oxide_stress: stress bench, full-scale steps (0.2 V and 1.0 V) between conversions,
+       every pair of terminals of every device of both cm_switches and of the input pair, at every
+       corner and every supply and temperature crossing.
+   * - R4
+     - The offset row ran the comparator on ideal resistors for the drivers, 10 MOhm for both
+       cm_switches and a 100 MHz clock.
+     - medium
+     - bench/offset.sp runs the whole analog side: one sampling of vin at VCM, the MSB trial, then
+       a coarse and a fine ramp of VREFL over 32 decisions each at the conversion's timing
+       (about 0.06 mV a step). The fixture deck stays for the sizing table.
+     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: 1.67 mV.
+       ``offset-known-shift-up``, ``-down`` and ``offset-outside-ramp`` in the bench tests.
+   * - R5
+     - When clk_cmp falls the precharge throws the top plate by about 4 mV at ss, after the window
+       of the kickback row.
+     - low
+     - The kickback bench prints the reset kick's peak against the level 29 ns later and its
+       settling time to 0.1 LSB, as datasheet figures.
+     - kickback bench, extracted: 3.18, 2.40 and 3.85 mV, settled in 0.46, 0.64 and 0.37 ns at tt,
+       ss and ff. ``kick-known-reset`` in the bench tests.

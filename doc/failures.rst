@@ -93,3 +93,43 @@ Converter bench tests
   bottom plates follow the top plate until the reference drivers pull them back, so only about a
   quarter of the array takes the charge. The injector now ramps the charge in with a 1 ns time
   constant, and peak_mv reads 5.75 mV (tests/converter_benches.test, kick_known, tt_1p20V_27C).
+
+Drawn core
+----------
+
+- The first extraction of the drawn core decided -1.6 mV as positive on the core fixture and
+  lost the kickback and decision rows on the whole analog side. The tail and vss link columns of
+  the comparator ran on one side only, beside the dip drain node, so dip coupled 6.6 fF to the
+  tail and din 0.6 fF. When the clock pulled the tail down, dip followed and outn fell first
+  whatever the input. The comparator's channels are now mirror images, with tail, clk, vss and
+  vdd columns on both sides, and every mirrored pair of nets couples to every other net within
+  10 % or 0.2 fF (dip and din to the tail 7.76 fF and 7.80 fF). The extracted comparator then
+  decides +-0.4 mV correctly on the core fixture at tt.
+- The first core fixture read its first trial with the wrong sign on the schematic at ss. The
+  fixture started with sample_top high, so the bootstrap capacitors never charged and the top
+  plate sat 0.21 V off hold in the first track phase. The switches now open once for 40 ns
+  before the first track, and the bench checks that q ends low after the first trial.
+- The sign-off tool refuses the kit's isolbox device in a schematic ("neither a defined
+  subcircuit nor a device of the kit"), although the kit's models define it and its KLayout
+  deck extracts it, and Magic extracts no isolbox at all. The core is therefore extracted against
+  its schematic less the two well devices, and scripts/add_wells.tcl adds the wells back to the
+  extracted netlist at the drawn size. The LVS item stands in the pending list as a tool limit.
+- Widening the top-plate switch to 1.31 um for the 12 pF array no longer fitted the drawn
+  isolated well. The layout script stops with the well size it needs (w 9.29 um), and the netlist
+  took that size.
+
+Simulator
+---------
+
+- About one transient in forty stopped with "timestep too small" at ordinary node voltages: on
+  the isolated well's diode (dpwdnw, whose junction carries femtoamps) in an offset sample at tt,
+  on the decoupled vrefh node at a clock edge in an offset sample of the 31 fF sweep point, and
+  again on vrefh in a decision case of the bench tests. The same decks with any small change of
+  tolerance ran through, and the figures of the runs that completed agreed within 0.4 uV, so
+  the stops are numerical. The configurations now set abstol=1e-14, chgtol=1e-16 and
+  rshunt=1e12 (1 TOhm from every node, 0.6 pA on the top plate against nanoamps of junction
+  leakage), which ran all three kept cases through. A 40-sample offset run of the 31 fF point with
+  the tolerances had no stop.
+- The decision bench set its step from the mean of both signs. At the 46 fF unit the switches'
+  injection residual left 1.488 mV on one side, so the bench refused a figure. The step now
+  follows the smaller side.

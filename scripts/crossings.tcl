@@ -20,22 +20,26 @@ set corners {
 
 # Bench, the figures read from it, and the block each stands for
 set benches {
-    switch   {sample_ron_max_kohm cm_ron_max_kohm inject_step_mv off_leak_na} {sample_switch, cm_switch}
-    kickback {peak_mv decision_kick_mv reset_kick_mv}                        {ref_driver, cdac, strongarm}
-    decision {time_ns input_pos_mv input_neg_mv}                             {strongarm}
-    stress   {max_v}                                                         {cm_switch, strongarm}
+    switch   schematic {sample_ron_max_kohm cm_ron_max_kohm inject_step_mv off_leak_na} {sample_switch, cm_switch}
+    kickback extracted {peak_mv decision_kick_mv reset_kick_mv}                        {ref_driver, sar_core}
+    decision extracted {time_ns input_pos_mv input_neg_mv}                             {sar_core}
+    stress   extracted {max_v}                                                         {cm_switch, strongarm}
 }
 
+# Two configurations with the crossing corners added: the sign-off one, which simulates the
+# extracted core, and the schematic one of the block benches, which places the switches alone.
 file mkdir $out
-set lines [list {include = "signoff/sar_adc.toml"}]
+set corner_lines {}
 foreach corner $corners {
     lassign $corner name process vdd temp passives
-    lappend lines {} {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" "temp = $temp" \
+    lappend corner_lines {} {[[corner]]} "name = \"$name\"" "process = \"$process\"" "vdd = $vdd" "temp = $temp" \
         "res = \"$passives\"" "cap = \"$passives\"" "hbt = \"$passives\"" \
         {params = {vrefh = 1.0, vrefl = 0.2, vcm = 0.6}}
 }
-set config [file join $out crossings.toml]
-write_text $config "[join $lines \n]\n"
+foreach {kind base} {extracted signoff/sar_adc.toml schematic bench/blocks.toml} {
+    set config($kind) [file join $out $kind.toml]
+    write_text $config($kind) "[join [concat [list "include = \"$base\""] $corner_lines] \n]\n"
+}
 
 set names {}
 foreach corner $corners {
@@ -44,8 +48,8 @@ foreach corner $corners {
 
 cd $root
 set table [list "| bench | blocks | figure | [join $names { | }] |" "|[string repeat { --- |} [expr {3 + [llength $names]}]]"]
-foreach {bench figures blocks} $benches {
-    bench::simulate $config $bench $names [file join $out $bench] "" 4
+foreach {bench kind figures blocks} $benches {
+    bench::simulate $config($kind) $bench $names [file join $out $bench] "" 4
     foreach figure $figures {
         set row [list $bench $blocks $figure]
         foreach name $names {

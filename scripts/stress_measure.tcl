@@ -88,13 +88,14 @@ proc stress::read_table {path} {
 }
 
 # NODE NAMES
-# A device node is a port of the instance (mapped to the net it is wired to) or an inner node
-# (probed as instance.node). Ground is the number 0.
-proc stress::column {instance ports node} {
+# A device node is a port of the instance (mapped to the net it is wired to) or an inner node,
+# probed as the prefix followed by the node's name (x1. in a hierarchy, x1_ in a flat extracted
+# netlist). Ground is the number 0.
+proc stress::column {prefix ports node} {
     if {[dict exists $ports $node]} {
         return [dict get $ports $node]
     }
-    return "v($instance.$node)"
+    return "v($prefix$node)"
 }
 
 proc stress::level {columns name index} {
@@ -110,13 +111,13 @@ proc stress::level {columns name index} {
 # WORST PAIR
 # For every device of the instance, the largest |V(a) - V(b)| over its terminal pairs from time
 # start on. Returns a list of {device volts node_a node_b time}.
-proc stress::worst {columns instance ports devices start} {
+proc stress::worst {columns prefix ports devices start} {
     set times [dict get $columns time]
     set result {}
     foreach {device nodes} $devices {
         set names {}
         foreach node [lsort -unique $nodes] {
-            lappend names [column $instance $ports $node]
+            lappend names [column $prefix $ports $node]
         }
         set best {-1 {} {} {}}
         foreach a $names {
@@ -137,9 +138,9 @@ proc stress::worst {columns instance ports devices start} {
             }
         }
         if {[lindex $best 0] < 0} {
-            error "$instance.$device: no time point after $start"
+            error "$prefix$device: no time point after $start"
         }
-        lappend result [concat [list "$instance.$device"] $best]
+        lappend result [concat [list "$prefix$device"] $best]
     }
     return $result
 }

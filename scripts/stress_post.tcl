@@ -20,9 +20,9 @@ if {[catch {
     set switch [stress::devices [file join $root spice cm_switch.spice] cm_switch]
     set pair [stress::devices [file join $root spice strongarm.spice] strongarm {xm_in[pn]*}]
     set rows [concat \
-        [stress::worst $columns xadc.xcore.xsw_top [dict merge $switch_ports {top v(xadc.top)}] $switch $start] \
-        [stress::worst $columns xadc.xcore.xsw_hold [dict merge $switch_ports {top v(xadc.hold)}] $switch $start] \
-        [stress::worst $columns xadc.xcore.xcmp $pair_ports $pair $start]]
+        [stress::worst $columns xadc.xcore.xsw_top_ [dict merge $switch_ports {top v(xadc.top)}] $switch $start] \
+        [stress::worst $columns xadc.xcore.xsw_hold_ [dict merge $switch_ports {top v(xadc.hold)}] $switch $start] \
+        [stress::worst $columns xadc.xcore.xcmp_ $pair_ports $pair $start]]
 } message]} {
     puts stderr "stress: $message"
     exit 1

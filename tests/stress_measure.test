@@ -36,7 +36,7 @@ test devices-missing-file {a missing netlist fails} -body {
 # the worst comes first in time. xp sees gate 0.1 V against ctl and vdd at 1.2 V at 3 ns (1.1 V) and gate
 # 1.9 V against ctl 1.2 V at 1 ns (0.7 V): there the worst comes last.
 set table [stress::read_table [case stress_ok.dat]]
-set rows [stress::worst $table x1 $ports [stress::devices [case stress_cell.spice] judged] 0]
+set rows [stress::worst $table x1. $ports [stress::devices [case stress_cell.spice] judged] 0]
 
 proc row {device} {
     foreach row $::rows {
@@ -61,13 +61,13 @@ test worst-capacitor {xc: the inner node against ground} -body {
 } -result {0.600 0 v(x1.mid) 1.000000e-09}
 
 test worst-start {points before start are left out} -body {
-    set late [stress::worst $table x1 $ports {xn {top gate mid vss}} 2.5e-9]
+    set late [stress::worst $table x1. $ports {xn {top gate mid vss}} 2.5e-9]
     lassign [lindex $late 0] name volts a b time
     list [format %.3f $volts] $a $b
 } -result {1.500 0 v(top)}
 
 test worst-missing-column {a node without a waveform fails} -body {
-    stress::worst $table x2 $ports {xn {top gate mid vss}} 0
+    stress::worst $table x2. $ports {xn {top gate mid vss}} 0
 } -returnCodes error -result {no waveform of v(x2.gate)}
 
 # WAVEFORM TABLE
