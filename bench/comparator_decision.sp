@@ -1,13 +1,13 @@
 Aubit StrongARM comparator: decision time at plus and minus 1.5 mV on array-sized inputs
 .options method=gear reltol=1e-4
-.param step=1.6m
+.param step=1.6m trim=0
 
 * BOTTOM-PLATE LEVEL
 * The bottom plates return to VREFL, stepped between decisions to set the input sign. The step
 * is scaled in .control from the measured attenuation to the top plate, so that every decision
 * sees exactly 1.5 mV. Decision 1 presets the latch, 2 is timed at +1.5 mV and 3 at -1.5 mV.
-vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 2n {vrefl} 3n {vrefl-step}
-+ 44n {vrefl-step} 45n {vrefl+step} 106n {vrefl+step} 107n {vrefl-step})
+vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 2n {vrefl} 3n {vrefl+trim-step}
++ 44n {vrefl+trim-step} 45n {vrefl+trim+step} 106n {vrefl+trim+step} 107n {vrefl+trim-step})
 rlevel level_s level 20
 clevel level 0 100p
 
@@ -25,12 +25,18 @@ xcmp top hold clk q qb vdd 0 strongarm
 .control
 save v(top) v(hold) v(level) v(clk) v(q) v(qb)
 
-* Attenuation from the bottom plates to the input, comparator in reset
+* Attenuation from the bottom plates to the input, comparator in reset, and the level trim that
+* cancels what the bias paths leave between top and hold at DC
+op
+let drift = v(top) - v(hold)
+set drift = $&drift
 ac lin 1 1meg 1meg
 let gain = mag(v(top) - v(hold)) / mag(v(level))
+let trim_new = -$drift / gain
 let step_new = 1.5e-3 / gain
 echo "attenuation = $&gain"
 alterparam step = $&step_new
+alterparam trim = $&trim_new
 reset
 
 tran 20p 175n

@@ -1,8 +1,10 @@
 * Array-sized inputs of the comparator. Each bottom-plate group returns to the node level
 * through its driver's resistance, about 69 Ohm for the MSB on the 46 fF unit and scaled with
 * weight, so every group has the same time constant. The top plate and hold take their DC
-* level from VCM through 10 MOhm, whose 120 us time constant is long against every run. The deck
-* places the comparator between top and hold, and drives level and clk.
+* level from VCM through 1 MOhm, whose 12 us time constant is long against every run. Leakage
+* through these paths leaves top and hold about 0.14 mV apart at DC (1.4 mV with 10 MOhm), which
+* the decks measure and trim out. The deck places the comparator between top and hold, and
+* drives level and clk.
 
 * SUPPLIES AND LEVELS
 vdd vdd 0 {vdd}
@@ -22,11 +24,11 @@ rb2 b2 level 2.2k
 rb1 b1 level 4.4k
 rb0 b0 level 8.8k
 rbd bd level 8.8k
-rdc_top top vcm 10meg
+rdc_top top vcm 1meg
 
 * HOLD
 xhold hold 0 vcm_hold
-rdc_hold hold vcm 10meg
+rdc_hold hold vcm 1meg
 
 * NEXT STAGE
 xload_q q_buf q dvdd 0 sg13g2_buf_1

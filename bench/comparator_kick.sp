@@ -1,14 +1,14 @@
 Aubit StrongARM comparator: kick on the top plate at plus and minus half an LSB
 .options method=gear reltol=1e-4
-.param step=1.6m
+.param step=1.6m trim=0
 
 * BOTTOM-PLATE LEVEL
 * The bottom plates return to VREFL, stepped between decisions to set the input sign. The step
 * is scaled in .control from the measured attenuation to the top plate, so that every decision
 * sees exactly half an LSB (1.5625 mV). Decision 1 presets the latch, 2 is at +0.5 LSB and 3 at
 * -0.5 LSB, so q and qb change at both measured decisions.
-vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 2n {vrefl} 3n {vrefl-step}
-+ 44n {vrefl-step} 45n {vrefl+step} 106n {vrefl+step} 107n {vrefl-step})
+vlevel_src level_s 0 dc {vrefl} ac 1 pwl(0 {vrefl} 2n {vrefl} 3n {vrefl+trim-step}
++ 44n {vrefl+trim-step} 45n {vrefl+trim+step} 106n {vrefl+trim+step} 107n {vrefl+trim-step})
 rlevel level_s level 20
 clevel level 0 100p
 
@@ -26,11 +26,17 @@ xcmp top hold clk q qb vdd 0 strongarm
 .control
 save v(top) v(hold) v(level) v(clk) v(q) v(qb)
 
-* Attenuation from the bottom plates to the input, comparator in reset
+* Attenuation from the bottom plates to the input, comparator in reset, and the level trim that
+* cancels what the bias paths leave between top and hold at DC
+op
+let drift = v(top) - v(hold)
+set drift = $&drift
 ac lin 1 1meg 1meg
 let gain = mag(v(top) - v(hold)) / mag(v(level))
+let trim_new = -$drift / gain
 let step_new = 1.5625e-3 / gain
 alterparam step = $&step_new
+alterparam trim = $&trim_new
 reset
 
 tran 20p 175n

@@ -68,12 +68,13 @@ test offset-outside-ramp {an offset beyond the ramp prints no figure} -body {
 set decision_plain [run_case decision_plain comparator_decision $plain]
 set decision_swapped [run_case decision_swapped comparator_decision $swapped]
 
-# A 0.5 mV shift on inn leaves 1.0 mV on one sign and 2.0 mV on the other, so each order of
-# slow and fast sign is seen once.
+# A shift on inn leaves a small input on one sign and a large one on the other, so each order of
+# slow and fast sign is seen once. The comparator trips about 0.5 mV above zero on the fixture, so
+# the shifts are +0.5 mV (about 0.5 mV and 2.5 mV left) and -1.0 mV (about 2.0 mV and 1.0 mV).
 set decision_pos_slow [run_case decision_pos_slow comparator_decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
     {vshift hold_shifted hold dc 0.5m}]
 set decision_neg_slow [run_case decision_neg_slow comparator_decision {xcmp top hold_shifted clk q qb vdd 0 strongarm} \
-    {vshift hold_shifted hold dc -0.5m}]
+    {vshift hold_shifted hold dc -1m}]
 
 test decision-both-signs {slower sign is the one printed as time_ns} -body {
     set positive [value $decision_plain time_pos_ns]
