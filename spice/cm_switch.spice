@@ -10,7 +10,7 @@ xiso base vdd vss isolbox w=9.29u l=8.74u ; holds xsw, xin and xcas, as drawn
 
 * BOOTSTRAP
 * boost is charged to vdd while en is low and rides on base, which xin ties to vcm while en is high.
-xcb boost base cap_cmim w=7u l=7u ; 75 fF over about 17 fF, 0.8 of vdd at the gate, 1.51 V worst across xsw at ff
+xcb boost base cap_cmim w=10u l=10u ; 152 fF over about 25 fF of drawn parasitics, 0.86 of vdd at the gate
 xin vcm gate base base sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts base and the well within 1 ns
 xbase base enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1

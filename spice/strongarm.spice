@@ -7,7 +7,7 @@
 .param pad = {nf/2*0.38u*wf} pas = {(0.68u + (nf/2 - 1)*0.38u)*wf}
 .param ppd = {nf*(wf + 0.38u)} pps = {4*(wf + 0.34u) + (nf - 2)*(wf + 0.38u)}
 xm_inp_a dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
-+ ad={pad} as={pas} pd={ppd} ps={pps} ; 9 um2 a device for a 1.7 mV sigma, kick 4.5 mV at ff on the 46 fF unit
++ ad={pad} as={pas} pd={ppd} ps={pps} ; 9 um2 a device for a 1.8 mV sigma, kick 4.75 mV at ff on the 46 fF unit
 xm_inp_b dip inp tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
 + ad={pad} as={pas} pd={ppd} ps={pps}
 xm_inn_a din inn tail vss sg13_lv_nmos w={wpair/2} l={lpair} ng={nf}
