@@ -4,7 +4,7 @@ COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim cdac layout pex sim test blocks crossings loads check-ctrl check-scripts check-rules synth-ctrl clean
+.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-scripts check-rules synth-ctrl clean
 
 all: cosim cdac pex
 
@@ -28,6 +28,10 @@ blocks:
 # Each block's shortest bench at the supply, temperature and passive crossings. Outside CI.
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# The comparator's offset with mismatch on the input pair alone, then on the rest alone.
+offset-split: all
+	tclsh scripts/offset_split.tcl
 
 # The converter benches with the core's extracted wire loads at half and one and a half times.
 loads: all

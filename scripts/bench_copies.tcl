@@ -43,6 +43,21 @@ proc bench::figure {log name {missing ""}} {
     return $missing
 }
 
+# Mean and sample standard deviation, as the offset row takes them; fewer than two values give
+# empty strings.
+proc bench::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        return [list "" ""]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
 # Project-relative path of a folder inside the project
 proc bench::relative {directory} {
     variable root

@@ -18,20 +18,6 @@ set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_105C}
 set samples 40
 set jobs 2
 
-# Sample standard deviation, as the offset row takes it
-proc sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        return ""
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 proc format_figure {value} {
     if {$value eq ""} {
         return "missing"
@@ -89,7 +75,7 @@ foreach point $points {
         }
     }
     if {[llength $offsets] == $samples} {
-        lappend row [sigma $offsets]
+        lappend row [lindex [bench::statistics $offsets] 1]
     } else {
         puts stderr "$name: [llength $offsets] of $samples offset samples gave a value"
         lappend row ""

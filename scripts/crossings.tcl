@@ -23,8 +23,9 @@ set benches {
     switch   schematic {sample_ron_max_kohm cm_ron_max_kohm inject_step_mv off_leak_na} {sample_switch, cm_switch}
     kickback extracted {peak_mv decision_kick_mv reset_kick_mv}                        {ref_driver, sar_core}
     decision extracted {time_ns input_pos_mv input_neg_mv}                             {sar_core}
-    stress   extracted {max_v}                                                         {cm_switch, strongarm}
 }
+
+# The oxide_stress row runs the stress bench at every supply and temperature crossing already.
 
 # Two configurations with the crossing corners added: the sign-off one, which simulates the
 # extracted core, and the schematic one of the block benches, which places the switches alone.
@@ -54,9 +55,6 @@ foreach {bench kind figures blocks} $benches {
         set row [list $bench $blocks $figure]
         foreach name $names {
             set log [file join $out $bench spec $bench $name run.log]
-            if {$bench eq "stress"} {
-                set log [file join $out $bench spec $bench $name post.log]
-            }
             set value [bench::figure $log $figure]
             lappend row [expr {$value eq "" ? "failed" : [format %.4g $value]}]
         }

@@ -12,16 +12,6 @@ namespace import bench::read_text bench::write_text
 set samples 40
 set groups {pair {xm_inp_a xm_inp_b xm_inn_a xm_inn_b}}
 
-proc sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
-}
-
 # Adds mm_ok=0 to every kit MOS of the comparator whose name is (keep 0) or is not (keep 1) listed
 proc strip {text names keep} {
     set result {}
@@ -69,7 +59,7 @@ foreach {case keep} {pair_alone 1 rest_alone 0 all -1} {
         lappend table "$case: [llength $values] of $samples samples gave a value"
         continue
     }
-    lassign [sigma $values] mean deviation
+    lassign [bench::statistics $values] mean deviation
     lappend table [format "%s: mean %.3f mV, sigma %.3f mV over %d samples" $case $mean $deviation $samples]
 }
 write_text [file join $out table.txt] "[join $table \n]\n"

@@ -119,16 +119,6 @@ proc prepare {name side wpair nf wtail} {
     return [list $directory $config $factor $hold_side]
 }
 
-proc sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 # RUNS
 set selected $argv
 set rows {}
@@ -160,7 +150,7 @@ foreach point $points {
             lappend offsets $value
         }
     }
-    lappend row [expr {[llength $offsets] == $samples ? [sigma $offsets] : ""}]
+    lappend row [expr {[llength $offsets] == $samples ? [lindex [bench::statistics $offsets] 1] : ""}]
     lappend row [bench::figure [file join $directory decision spec decision ss_1p08V_m40C run.log] time_ns]
     lappend row [bench::figure [file join $directory adc spec adc tt_1p20V_27C post.log] power_uw]
     lappend row [bench::figure [file join $directory adc spec adc tt_1p20V_27C post.log] code_error_max]
