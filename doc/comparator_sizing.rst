@@ -16,14 +16,15 @@ NAND latch behind the inverters, as first planned, would see both inputs low in 
 Sizes
 -----
 
-The subcircuit takes ``wpair``, ``lpair``, ``wtail`` and ``ltail`` for the sweep. The defaults
-are the chosen point.
+The subcircuit takes ``wpair``, ``lpair``, ``nf`` (fingers of each half of an input device),
+``wtail`` and ``ltail`` for the sweeps. The defaults are the chosen point, set against the 46 fF
+array unit (the unit axis below).
 
 ============================  ==============  =======  ==================================================
 Devices                       W / L (um)      Fingers  Reason
 ============================  ==============  =======  ==================================================
-input pair                    6 / 0.5         2        3 um2 a side, 3.2 mV pair sigma, kick 4.7 mV at ff
-tail                          0.15 / 0.6      1        limits the current, so the drains integrate ~1 ns
+input pair                    18 / 0.5        2 x 4    9 um2 a side, 1.8 mV sigma, kick 4.75 mV at ff
+tail                          0.45 / 0.6      1        a fortieth of the pair, so the drains integrate ~1 ns
 NMOS latch pair               2 / 0.2         1        0.4 um2, referred to the input through the pair
 PMOS latch pair               2 / 0.2         1        matched to the NMOS latch
 reset (outputs, drain nodes)  1 / 0.13        1        precharge within the 31 ns reset phase
@@ -31,16 +32,16 @@ output inverters              0.5, 1 / 0.13   1        small equal load on both 
 NOR latch                     0.5, 2 / 0.13   1        series PMOS twice the inverter's
 ============================  ==============  =======  ==================================================
 
-Every device carries its junction areas (two-finger devices by the kit's rule of a shared
-drain). Wire loads of 1 fF to 2 fF sit on the internal nodes, and the benches add 100 fF on the
-top plate, 30 fF on hold and 5 fF on ``clk``, ``q`` and ``qb``, as in ``sar_core``.
+Each input device is two halves of four fingers, drawn crosswise as a common-centroid quad with
+dummy devices at both ends of each row. Every device carries its junction areas by the kit's
+rule. Once drawn, the comparator's wiring comes from the core's extraction.
 
 Benches
 -------
 
-All three benches share one fixture. The ``cdac`` array drives ``inp``, with each bottom-plate
-group returned to VREFL through a resistor scaled from 200 Ohm for the MSB group, so every group
-has the same time constant as behind its driver. ``inn`` sits on ``vcm_hold``. Both take their
+All three fixture benches (configuration ``bench/blocks.toml``) share one fixture. The ``cdac``
+array drives ``inp``, with each bottom-plate group returned to VREFL through a resistor scaled
+from 69 Ohm for the MSB group, so every group has the same time constant as behind its driver. ``inn`` sits on ``vcm_hold``. Both take their
 DC level from VCM through 10 MOhm, which is open over each run. ``clk`` comes from the bench
 clock through 50 Ohm and a kit ``sg13g2_buf_1``, and ``q`` and ``qb`` each drive a
 ``sg13g2_buf_1``. The input difference is set by stepping the bottom-plate level, scaled by the
@@ -49,7 +50,7 @@ attenuation to the top plate that an AC run measures first, and read back from t
 ========================  ==============================================  =====================================================================
 Bench                     Figures                                         Method
 ========================  ==============================================  =====================================================================
-``offset``                ``offset_mv``                                   ramp of 32 decisions over +-16 mV, then 32 over the two coarse decisions around the flip (0.0625 mV steps), midpoint of the last two inputs
+``comparator_offset``     ``offset_mv``                                   ramp of 32 decisions over +-16 mV at 32 MHz, then 32 over the two coarse decisions around the flip (0.0625 mV steps), midpoint of the last two inputs
 ``comparator_decision``   ``time_pos_ns``, ``time_neg_ns``, ``time_ns``   +1.5 mV after a negative decision, then -1.5 mV, from the buffered clock's 50 % point to the later 50 % crossing of ``q`` and ``qb``
 ``comparator_kick``       ``peak_mv``, ``decision_kick_mv``               half an LSB of each sign, each after the opposite sign
 ========================  ==============================================  =====================================================================
@@ -58,16 +59,16 @@ Bench                     Figures                                         Method
 between the buffered clock's rising and falling 50 % points, worst of both signs.
 ``decision_kick_mv`` is the change of ``V(inp) - V(inn)`` from before the edge to the instant
 that ``q`` and ``qb`` have both crossed, the larger of the two signs. It is taken after the latch
-has decided, so it is not an offset. The offset of the comparator in its array, kick included,
-is what ``offset`` measures.
+has decided, so it is not an offset. The offset of the comparator in its array, kick and switch
+injection included, is what the whole-side ``offset`` bench of the sign-off measures.
 
 ``tests/comparator_measure.test`` checks the measurement code of the three decks: a 2 mV source
 in series with ``inn`` moves ``offset_mv`` by 2 mV in each direction, an offset beyond the ramp
 prints nothing, a 0.5 mV shift makes each sign in turn the slower one in ``time_ns``, and swapped
 inputs print no time and no kick.
 
-Sizing sweep
-------------
+First sweep at the 16 fF unit
+-----------------------------
 
 ``scripts/comparator_sweep.tcl`` runs every point from copies of the three decks in
 ``build/comparator_sweep/POINT/`` (configuration ``case.toml`` there), on the schematic. Peaks
@@ -97,11 +98,10 @@ tail as wide as the pair lets the drain nodes collapse within 0.3 ns, before the
 recovered from the pair's turn-on charge through the reference drivers, and the comparator then
 reads the transient instead of the input.
 
-We chose the 6 um / 0.5 um pair with the 0.15 um / 0.6 um tail. It keeps the ff peak 1.3 mV
-under the 6 mV limit and the offset sigma under the 3.3 mV aim. The 8 um pair misses the
-kickback limit at ff, and the 4 um pair's offset is too close to the 4 mV limit for a 40-sample
-statistic. The pair's W/L of 12 is below the 16 that the plan set for speed, since the decision
-time at ss is 3.2 ns against the 10 ns limit.
+At that unit we chose the 6 um / 0.5 um pair with the 0.15 um / 0.6 um tail. It kept the ff peak 1.3 mV
+under the 6 mV limit and the offset sigma under the 3.3 mV aim, but no pair met the 2 mV stretch
+row at that unit, since the 8 um pair already missed the kickback limit at ff. This table was
+made with the fixture's 100 MHz clock and 200 Ohm returns of that time.
 
 The unit capacitor as the second axis
 -------------------------------------
@@ -150,50 +150,68 @@ tt, still a third of the 30 uW limit) and about 1.9 times the array's area (23,2
 Results at the chosen point
 ---------------------------
 
-Configuration ``signoff/sar_adc.toml`` (``make blocks`` for the two comparator benches, ``signoff run`` for
-``offset``), schematic.
+Figures of the drawn and extracted core on the whole analog side, from
+``signoff run signoff/sar_adc.toml`` (configuration as committed with this note).
 
-====================  =======================  ===============================  ======================  =======
-Figure                Bench                    Corner                           Value                   Limit
-====================  =======================  ===============================  ======================  =======
-``time_ns``           ``comparator_decision``  ss_1p08V_m40C                    3.23 ns                 10 ns
-``time_ns``           ``comparator_decision``  tt_1p20V_27C                     2.34 ns
-``time_ns``           ``comparator_decision``  ff_1p32V_105C                    2.35 ns
-``peak_mv``           ``comparator_kick``      tt_1p20V_27C                     3.58 mV                 6 mV
-``peak_mv``           ``comparator_kick``      ss_1p08V_m40C                    2.68 mV                 6 mV
-``peak_mv``           ``comparator_kick``      ff_1p32V_105C                    4.66 mV                 6 mV
-``decision_kick_mv``  ``comparator_kick``      tt, ss, ff                       -0.37, -0.16, -0.53 mV
-``offset_mv`` sigma   ``offset``               tt_1p20V_27C, 40 samples         3.09 mV                 4 mV
-``offset_mv``         ``offset``               tt, ss, ff, no mismatch          0.29, 0.22, 0.30 mV
-====================  =======================  ===============================  ======================  =======
+====================  ==========  =================================  ========================  =======
+Figure                Bench       Corner                             Value                     Limit
+====================  ==========  =================================  ========================  =======
+``time_ns``           decision    ss_1p08V_m40C                      3.93 ns                   10 ns
+``peak_mv``           kickback    tt, ss, ff                         3.50, 2.47, 4.75 mV       6 mV
+``decision_kick_mv``  kickback    tt, ss, ff                         -0.17, -0.15, -0.04 mV
+``offset_mv`` sigma   offset      tt_1p20V_27C, 40 samples           1.82 mV (mean -0.26 mV)   4 mV
+====================  ==========  =================================  ========================  =======
 
-The 40 samples have a mean of 0.08 mV. The same circuit later gave 2.78 mV in ``signoff run``,
-after the offset deck's fixture moved into a shared include. The mismatch draws follow the order
-of the netlist, so the move drew another 40 samples, and the no-mismatch offset stayed at
-0.29 mV. The two figures show the spread of a 40-sample sigma that the design review expected. Without mismatch the comparator trips about 0.3 mV
-(0.1 LSB) above zero. That systematic part comes from the two inputs' different impedance. The
-top plate returns through the drivers' resistance, while hold is a plain capacitor, so the same
-kick charge moves the top plate further for a moment. A series resistor of about 100 Ohm (the
-drivers' resistance in parallel) between ``vcm_hold`` and ``inn`` matched the two in a trial
-run at ff and cut ``decision_kick_mv`` from -0.54 mV to -0.34 mV. It is not part of the design.
+The extracted comparator decides in 3.93 ns at ss against 2.04 ns on the schematic, because its
+drain nodes and outputs carry about 20 fF of wiring each. On the core fixture
+(``bench/core_kick.sp`` with smaller steps) the extracted core decides +-0.4 mV correctly at tt
+and the schematic +-0.6 mV, so the systematic offset of either is about half a millivolt, a
+sixth of an LSB. The fixture deck ``comparator_offset`` gives 0.53 mV at tt without mismatch on
+the schematic.
 
-Crossings outside the corners (decision and kick, same configuration, ``--at``):
+Split offset run
+----------------
 
-================================  ========  ========
-Run                               time_ns   peak_mv
-================================  ========  ========
-ff, 1.08 V, 105 C                 2.41      4.44
-ss, 1.32 V, -40 C                 2.52      3.07
-ss, 1.08 V, 105 C                 3.71      3.02
-ff, 1.32 V, -40 C                 1.66      4.44
-================================  ========  ========
+``make offset-split`` (scripts/offset_split.tcl) runs the fixture's offset deck at tt over 40
+seeded samples three times: with mismatch drawn for the input pair alone, for every other device
+of the comparator alone (the kit's ``mm_ok=0`` on the rest), and for all. Schematic, 18 um pair.
 
-Not run
--------
+=========================  ==========  ===========
+Mismatch drawn for         Mean (mV)   Sigma (mV)
+=========================  ==========  ===========
+input pair alone           0.67        1.86
+latch, tail and reset      0.50        0.90
+all devices                0.47        2.02
+=========================  ==========  ===========
 
-- A split offset run (input pair alone, latch alone). The 40-sample sigma of 3.09 mV is close
-  to the 3.18 mV that the pair's threshold mismatch alone predicts, which leaves the latch's
-  share within the spread of the statistic.
-- Noise. The decision time and offset are noiseless transient figures.
-- Passives against transistors at the crossings, since ``--at`` moves only supply and
-  temperature.
+The two parts add as independent sources (1.86 and 0.90 give 2.06 mV). The pair carries about
+four fifths of the variance, so the rest of the comparator is worth shrinking only after the
+pair. The 2.02 mV of the fixture and the 1.82 mV of the whole analog side are two sets of 40
+draws on two benches. A 40-sample sigma spreads by about 11 % at one standard deviation, so the
+two agree within that spread. A run of the same whole-side bench before the bootstrap capacitor
+went back to 152 fF gave 1.67 mV, within the same spread.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
+an estimate. ``bench/noise.sp`` (configuration ``bench/blocks.toml``, schematic) freezes the
+comparator in its integration phase, with clk high, the inputs on the fixture's array and hold
+and the drain nodes held at 0.75 of vdd by noiseless 1 kOhm resistors. It runs ``.noise`` from
+the input to the drain-node difference, integrates up to 1/(2T), with T the drain nodes' fall
+time from the same deck's transient (about 1 ns), and refers the result to the input through the
+low-frequency gain. The sampled kT/C noise of the top plate and of hold comes from their measured
+capacitance at the corner's temperature.
+
+==================  ==============  ==============  ==============
+Figure (uV rms)     tt_1p20V_27C    ss_1p08V_m40C   ff_1p32V_105C
+==================  ==============  ==============  ==============
+comparator          206             164             265
+kT/C, top plate     18.6            15.7            22.0
+kT/C, hold          18.5            15.5            21.8
+total               208             166             266
+==================  ==============  ==============  ==============
+
+At tt the total is 0.07 LSB. The estimate leaves out the noise of regeneration and of the real
+drivers and switches (the fixture's resistors stand for them), and it is made on the schematic.
+The model takes these figures as an estimate.

@@ -138,7 +138,7 @@ says otherwise.
      - A first run measures what reaches top minus hold at both signs, and the second sets the
        step so that the smaller side gets 1.51 mV. The bench prints both inputs.
      - ``decision-extra-parasitic`` in tests/converter_benches.test (80 fF more on top, at least
-       1.5 mV arrives). Extracted at ss: +1.556 mV and -2.074 mV arrive, 3.93 ns.
+       1.5 mV arrives). Extracted at ss: +1.545 mV and -2.005 mV arrive, 3.93 ns.
    * - R2
      - With the core's wire loads moved, decks stopped with "timestep too small" on a diode of the
        top-plate switch's isolated well, at ordinary voltages.
@@ -154,10 +154,12 @@ says otherwise.
        the switch's oxide against 1.65 V (SG13G2 Process Specification, section 2.1).
      - medium
      - Closing the top plate one cycle before the bottom plates was tried and gave 1.609 V, since
-       the bottom plates still outrun the switch. The bootstrap capacitor was cut from 152 fF to
-       75 fF, so the gate rises to 0.8 of vdd over vcm instead of 0.9 (1.51 V worst on the
-       schematic at ff). The top-plate switch's on-resistance at ss rose to 3.6 kOhm at vcm for
-       the old width, under the 11.7 kOhm budget.
+       the bottom plates still outrun the switch. Cutting the bootstrap capacitor to 75 fF gave
+       1.51 V on the schematic but left the switch too weak at ss once the drawn gate wiring was
+       added (failure notes, Drawn core). The fix that holds is the switch grown with the array
+       to 1.31 um: its 18 ns on the 12 pF top plate holds the top plate against the bottom
+       plates' throw, so the worst across any device is 1.42 V (ss, 1.32 V, 105 C) with the
+       152 fF capacitor kept.
      - Own row oxide_stress: stress bench, full-scale steps (0.2 V and 1.0 V) between conversions,
        every pair of terminals of every device of both cm_switches and of the input pair, at every
        corner and every supply and temperature crossing.
@@ -168,7 +170,7 @@ says otherwise.
      - bench/offset.sp runs the whole analog side: one sampling of vin at VCM, the MSB trial, then
        a coarse and a fine ramp of VREFL over 32 decisions each at the conversion's timing
        (about 0.06 mV a step). The fixture deck stays for the sizing table.
-     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: 1.67 mV.
+     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: 1.82 mV.
        ``offset-known-shift-up``, ``-down`` and ``offset-outside-ramp`` in the bench tests.
    * - R5
      - When clk_cmp falls the precharge throws the top plate by about 4 mV at ss, after the window
@@ -176,5 +178,5 @@ says otherwise.
      - low
      - The kickback bench prints the reset kick's peak against the level 29 ns later and its
        settling time to 0.1 LSB, as datasheet figures.
-     - kickback bench, extracted: 3.18, 2.40 and 3.85 mV, settled in 0.46, 0.64 and 0.37 ns at tt,
+     - kickback bench, extracted: 3.18, 2.41 and 3.73 mV, settled in 0.46, 0.64 and 0.37 ns at tt,
        ss and ff. ``kick-known-reset`` in the bench tests.

@@ -117,6 +117,24 @@ Drawn core
 - Widening the top-plate switch to 1.31 um for the 12 pF array no longer fitted the drawn
   isolated well. The layout script stops with the well size it needs (w 9.29 um), and the netlist
   took that size.
+- With the bootstrap capacitor cut to 75 fF (for the oxide stress of the 0.45 um switch) and the
+  core's extracted wiring at one and a half times, the adc bench at ss read code 249 for 250.
+  The top plate was still 3.3 mV above VCM at the sampling instant after a full-scale step,
+  because 25 fF of drawn wiring on the gate and boosted nodes took the gate drive from 0.8 to
+  about 0.71 of vdd, where the switch is near its threshold at ss. The capacitor went back to
+  152 fF, since the wider switch already holds the oxide at 1.36 V, and the same run then read
+  every code exactly.
+
+Comparator fixture
+------------------
+
+- On the 46 fF unit the fixture's offset deck found the flip in its coarse ramp but never in its
+  fine one. Two causes: at 100 MHz the 18 um pair's nodes did not finish their precharge in 5 ns,
+  so the comparator remembered its last decision, and the 10 MOhm bias paths left top and hold
+  1.4 mV apart at DC, so the fine ramp missed its target. The fixture now clocks at the
+  conversion's 32 MHz, its bias paths are 1 MOhm, and its three decks measure the DC difference
+  and trim it out (the offset deck corrects its fine span by it). The decision deck then reads
+  +1.501 mV and -1.502 mV at tt.
 
 Simulator
 ---------
@@ -124,12 +142,13 @@ Simulator
 - About one transient in forty stopped with "timestep too small" at ordinary node voltages: on
   the isolated well's diode (dpwdnw, whose junction carries femtoamps) in an offset sample at tt,
   on the decoupled vrefh node at a clock edge in an offset sample of the 31 fF sweep point, and
-  again on vrefh in a decision case of the bench tests. The same decks with any small change of
-  tolerance ran through, and the figures of the runs that completed agreed within 0.4 uV, so
-  the stops are numerical. The configurations now set abstol=1e-14, chgtol=1e-16 and
+  again on vrefh in a decision case of the bench tests. The same decks ran through with a larger
+  gmin, a smaller abstol or chgtol, or a shunt on every node (not with method=trap or a looser
+  reltol), and the figures of the runs that completed agreed within 0.05 mV, so the stops are
+  numerical. The configurations now set abstol=1e-14, chgtol=1e-16 and
   rshunt=1e12 (1 TOhm from every node, 0.6 pA on the top plate against nanoamps of junction
-  leakage), which ran all three kept cases through. A 40-sample offset run of the 31 fF point with
-  the tolerances had no stop.
+  leakage), which ran all three kept cases through. A 40-sample offset run of the 31 fF point with abstol
+  and rshunt alone had no stop.
 - The decision bench set its step from the mean of both signs. At the 46 fF unit the switches'
   injection residual left 1.488 mV on one side, so the bench refused a figure. The step now
   follows the smaller side.

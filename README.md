@@ -9,8 +9,9 @@ The input is sampled on the bottom plates of a binary cap_cmim array. The top pl
 comparator's reference node are both reset to VCM (0.6 V) by bootstrapped NMOS switches, and the
 reference node sits on its own capacitor matched to the array, so the charge that the StrongARM
 comparator kicks out of its inputs lands on equal capacitances. How far the top plate moves while the
-comparator fires is set by the comparator's input pair and tail against the array's 16 fF unit, and
-the kickback row holds it to 6 mV at every corner.
+comparator fires is set by the comparator's input pair and tail against the array's 46 fF unit, and
+the kickback row holds it to 6 mV at every corner. The unit was chosen three times the first 16 fF
+so that an 18 um pair, three times the first, brings the offset sigma under 2 mV at the same kick.
 
 ## Block diagram
 
@@ -36,54 +37,85 @@ one to open the sampling gates, then eight trials of two periods each and one to
 | block | file | what it holds |
 |---|---|---|
 | sample_switch | spice/sample_switch.spice | transmission gate with its own inverter, one a group |
-| cdac | spice/cdac.spice | 256 cap_cmim units of 3.2 um, typed out by spice/cdac.tcl |
-| vcm_hold | spice/vcm_hold.spice | 16 cap_cmim units matched to the array and its top-plate wire |
-| cm_switch | spice/cm_switch.spice | NMOS switch with a bootstrapped gate |
-| strongarm | spice/strongarm.spice | StrongARM latch, output inverters and NOR SR latch |
+| cdac | spice/cdac.spice | 256 cap_cmim units of 5.5 um (46.3 fF), typed out by spice/cdac.tcl |
+| vcm_hold | spice/vcm_hold.spice | 16 cap_cmim units of 22.4 um, matched to the array and its top-plate wiring |
+| cm_switch | spice/cm_switch.spice | NMOS switch with a bootstrapped gate, in an isolated p-well |
+| strongarm | spice/strongarm.spice | StrongARM latch with a common-centroid input quad, output inverters and NOR SR latch |
 | ref_driver | spice/ref_driver.spice | split-gate inverter between vrefh and vrefl |
-| sar_core | spice/sar_core.spice | cdac, vcm_hold, both cm_switches and the comparator |
+| sar_core | spice/sar_core.spice, layout/sar_core.py | cdac, vcm_hold, both cm_switches and the comparator, drawn as one cell |
 | sar_adc | spice/sar_adc.spice | the whole analog side with its control buffers |
 | sar_ctrl | rtl/sar_ctrl.sv | conversion control, run in ngspice through d_cosim and Verilator |
 
+The core is drawn by one KLayout script from the kit's PCells: the 256 units in a 16 by 16
+common-centroid map inside a ring of dummy units, the top plate strapped on TopMetal1 with the
+bottom-plate routes kept out from under it, the hold beside the array with the same strapping, the
+two top-plate switches as mirror images and the comparator between them with its input pair as a
+common-centroid quad. The cell is 50,400 um2.
+
+![The drawn core](doc/sar_core.png)
+
 ## Results
 
-Figures come from the schematic (hand-written SPICE with junction areas and estimated wire loads);
-nothing is drawn or extracted yet. Each run is `signoff sim signoff/sar_adc.toml BENCH --corner CORNER`
-on this commit's sources.
+Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) on the
+sources committed with this table, with the core drawn and extracted (Magic, capacitance only)
+and the sampling gates, reference drivers and control buffers as schematic. The core's own
+configuration, `signoff run signoff/sar_core.toml`, gives DRC 0 and its kickback on a short
+fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limit (below).
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| codes_typical | 0 LSB at tt | 0 LSB | schematic | `adc` at tt_1p20V_27C |
-| codes_corners | 1 LSB at every corner | 0, 0, 0 LSB at tt, ss, ff | schematic | `adc` at each corner |
-| power | 30 uW at tt | 3.90 uW | schematic | `adc` at tt_1p20V_27C |
-| kickback | 6 mV at every corner, extracted | 3.41, 2.48, 4.48 mV at tt, ss, ff | schematic, not yet extracted | `kickback` at each corner |
-| decision_time | 10 ns at ss, extracted | 3.18 ns | schematic, not yet extracted | `decision` at ss_1p08V_m40C |
-| offset_sigma | 4 mV sigma, 40 samples at tt | 2.78 mV | schematic | `offset` at tt_1p20V_27C, 40 samples |
-| offset_sigma_stretch | 2 mV (stretch) | 2.78 mV, missed | schematic | as above |
+| codes_typical | 0 LSB at tt | 0 LSB | extracted core | `adc` at tt_1p20V_27C |
+| codes_corners | 1 LSB at every corner | 0, 0, 0 LSB at tt, ss, ff | extracted core | `adc` at each corner |
+| power | 30 uW at tt | 12.88 uW | extracted core | `adc` at tt_1p20V_27C |
+| kickback | 6 mV at every corner, extracted | 3.50, 2.47, 4.75 mV at tt, ss, ff | extracted core | `kickback` at each corner |
+| decision_time | 10 ns at ss, extracted | 3.93 ns | extracted core | `decision` at ss_1p08V_m40C |
+| offset_sigma | 4 mV sigma, 40 samples at tt | 1.82 mV | extracted core | `offset` at tt_1p20V_27C, 40 samples |
+| offset_sigma_stretch | 2 mV (stretch) | 1.82 mV, met | extracted core | as above |
+| oxide_stress (our own) | 1.65 V at every corner and crossing | 1.42 V worst (ss, 1.32 V, 105 C) | extracted core | `stress` at each corner, 1.08 V and 1.32 V, -40 C and 105 C |
 | model_dnl, model_missing_codes, model_sndr, model_agreement | | not built | | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | |
 
-The figures are those of `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) on the sources as
-committed with this table. The adc bench also counts driver overlaps (0 at every corner) and the
-kickback bench gives the kick at the decision instant (0.17, -0.05, 0.21 mV at tt, ss, ff). The block
-figures of the switches and the comparator, and the comparator's sizing sweep, are in the notes
-"Block figures" and "StrongARM comparator sizing" in doc/. The design review's findings and the
-failures met on the way have notes of their own there too.
+Power at tt by source: vrefh 8.26 uW, vdd 2.64 uW, vrefl 1.64 uW, vcm 0.33 uW (each source's
+average power as a magnitude, dvdd excluded). The adc bench counts no driver overlap at any
+corner. The kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt,
+ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.41, 3.73 mV, settled
+to 0.1 LSB in 0.46, 0.64, 0.37 ns). The planted faults are caught: a comparator tail ten times
+too long misses decision_time (17 ns at ss), and a layout slip that lands the dummy unit on the
+b0 line fails the core's match in `make pex`.
+
+The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
+sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
+the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
+review table and the failure notes.
 
 Rows of the specification that are not built or not met are listed, each with its reason, in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. Among them is the core's LVS item: the sign-off tool refuses the
+kit's isolbox device in a schematic, so the match that `make pex` runs on the core less its two
+isolated wells stands in for it.
 
 ## Use
 
 ```
 make sim     # the whole converter at typical: eight inputs, expected and measured codes
-make test    # script tests, the control logic's d_cosim check, then signoff run
+make test    # script and rule tests, the control logic's d_cosim check, the own rule script on
+             # the drawn core, then signoff run on every configuration in signoff/
 ```
 
 `make` builds the control logic's d_cosim library from rtl/ with Verilator (through ngspice's
-vlnggen) and checks that the committed array netlist matches its generator.
+vlnggen), checks that the committed array netlist matches its generator, draws the core
+(`make layout`, build/gds/sar_core.gds) and extracts it (`make pex`, build/pex/sar_core.spice).
+Longer runs outside CI, whose results are in the notes in doc/: `make blocks` (block benches on
+the schematic), `make crossings`, `make loads`, `make offset-split`, and
+`tclsh scripts/unit_sweep.tcl` (the unit sizing study).
 
-The tools needed are ngspice 45 with XSPICE d_cosim, Verilator, Tcl 8.6 with tcltest, GNU make and
-a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
-`signoff run` ends in its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
-failed stands in signoff/pending.
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/sar_adc.toml | models | every row of the specification, and the oxide_stress row of our own, on the whole analog side with the extracted core |
+| signoff/sar_core.toml | analog | the drawn core: kit DRC, LVS, extraction, and its kickback on a short fixture |
+| bench/blocks.toml | | not a sign-off: the block benches on the schematic |
+
+The tools needed are ngspice 45 with XSPICE d_cosim, Verilator, KLayout with the kit's PCells,
+Python 3 with the klayout module (`$PYTHON_EXE`, else python3), Tcl 8.6 with tcltest, GNU make
+and a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+tool, which runs Magic and netgen for the extraction. `signoff run` ends in its verdict. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.
