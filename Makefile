@@ -17,7 +17,9 @@ sim: cosim
 
 test: all check-scripts check-rules check-ctrl
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) sar_core
-	for config in signoff/*.toml; do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
 
 # Block benches that no row of the specification binds, at every corner. Outside CI.
 blocks:
