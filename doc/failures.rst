@@ -125,6 +125,12 @@ Drawn core
   152 fF, since the wider switch already holds the oxide at 1.36 V, and the same run then read
   every code exactly.
 
+- With the bootstrap capacitor back at 10 um, the full CI run failed the core's DRC on M3.b
+  (0.16 um against 0.21 um) in both switches: the via stack of the boosted plate sits beside the
+  capacitor, and the wider capacitor brought it next to the vcm riser that climbs past it. The
+  local sign-off of the core had been run with the spec rows only after that change. The stack now
+  keeps a pitch clear of the risers, and the core's DRC is clean again.
+
 Comparator fixture
 ------------------
 
