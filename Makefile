@@ -4,9 +4,9 @@ COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-scripts check-rules synth-ctrl clean
+.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-scripts check-rules synth-ctrl model clean
 
-all: cosim cdac pex
+all: cosim cdac pex model
 
 ADC_RUN := $(BUILD)/signoff/sar_adc.sim.adc/spec/adc/tt_1p20V_27C
 
@@ -39,7 +39,7 @@ offset-split: all
 loads: all
 	tclsh scripts/wire_loads.tcl
 
-check-scripts:
+check-scripts: model
 	tclsh tests/all.tcl
 
 check-rules:
@@ -101,8 +101,80 @@ check-ctrl: $(COSIM_LIB)
 	  status=$$?; cat $(CURDIR)/$(BUILD)/ctrl_cosim.log; test $$status -eq 0
 	grep -q '^ctrl_cosim: PASS' $(BUILD)/ctrl_cosim.log
 
+# REAL-NUMBER MODEL
+MODEL_DIR := $(BUILD)/model
+MODEL_SIM := $(MODEL_DIR)/model_sim
+MODEL_RTL := model/model_top.sv model/sar_adc_model.sv rtl/sar_ctrl.sv
+
+model: $(MODEL_SIM)
+
+$(MODEL_SIM): $(MODEL_RTL)
+	@mkdir -p $(MODEL_DIR)
+	verilator --binary --timing --timescale 1ps/1ps --top-module model_top -j 2 \
+	  --Mdir $(MODEL_DIR)/obj -o ../model_sim $(MODEL_RTL) > $(MODEL_DIR)/build.log 2>&1 \
+	  || { cat $(MODEL_DIR)/build.log; exit 1; }
+
+# PLOTS
+# Pictures for the datasheet, drawn by gnuplot (Debian's gnuplot-nox, installed where missing). The
+# linearity comes from the sign-off configuration's model bench, the waveforms and the decision
+# sweep from bench/plots.toml on the extracted core. Outside CI.
+PLOTS_DIR := $(BUILD)/plots
+comma := ,
+PLOT_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ff_1p32V_105C
+MODEL_RUNS := $(BUILD)/signoff/sar_adc.sim.model/spec/model
+EVALUATION_RUN := $(BUILD)/signoff/plots.sim.evaluation/spec/evaluation/ff_1p32V_105C
+SWEEP_RUNS := $(BUILD)/signoff/plots.sim.decision_sweep/spec/decision_sweep
+
+# The folder plots/ holds the scripts, so the targets must be phony.
+.PHONY: plots plot-tools plot-dnl plot-evaluation plot-decision
+
+# One picture at a time, since each runs its own simulations on two cores at most.
+plots: doc/sar_core.png
+	$(MAKE) plot-evaluation
+	$(MAKE) plot-decision
+	$(MAKE) plot-dnl
+
+plot-tools:
+	command -v gnuplot > /dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+
+plot-dnl: plot-tools all model
+	@mkdir -p $(PLOTS_DIR)
+	signoff sim signoff/sar_adc.toml model --corner $(PLOT_CORNERS) -j 2
+	tclsh plots/plot_data.tcl linearity $(PLOTS_DIR)/linearity.dat \
+	  $(foreach corner,$(subst $(comma), ,$(PLOT_CORNERS)),$(corner)=$(MODEL_RUNS)/$(corner)/linearity.dat)
+	gnuplot -e "data='$(PLOTS_DIR)/linearity.dat'; out='doc/dnl_inl.png'" plots/dnl_inl.gp
+
+plot-evaluation: plot-tools pex
+	rm -f $(EVALUATION_RUN)/evaluation.dat
+	signoff sim bench/plots.toml evaluation --corner ff_1p32V_105C
+	test -s $(EVALUATION_RUN)/evaluation.dat || { echo "no waveforms in $(EVALUATION_RUN)"; exit 1; }
+	gnuplot -e "data='$(EVALUATION_RUN)/evaluation.dat'; out='doc/evaluation_ff.png'" plots/evaluation.gp
+
+plot-decision: plot-tools pex
+	@mkdir -p $(PLOTS_DIR)
+	rm -rf $(SWEEP_RUNS)
+	signoff sim bench/plots.toml decision_sweep --corner ss_1p08V_m40C --at part=0,1 -j 2
+	tclsh plots/plot_data.tcl sweep $(PLOTS_DIR)/decision.dat $(SWEEP_RUNS)/ss_1p08V_m40C_part_0.0/run.log \
+	  $(SWEEP_RUNS)/ss_1p08V_m40C_part_1.0/run.log
+	gnuplot -e "data='$(PLOTS_DIR)/decision.dat'; out='doc/decision_ss.png'" plots/decision.gp
+
 synth-ctrl:
 	yosys -q -p "read_slang rtl/sar_ctrl.sv; synth -top sar_ctrl; stat"
+
+# CONTROL LOGIC SIGN-OFF
+# The self-checking bench around the ideal model, the reset test in Icarus, and the stock
+# OpenROAD flow with its own timing at the slow and fast corners (a few minutes).
+.PHONY: logic logic-reset flow
+
+logic:
+	tclsh scripts/logic_bench.tcl
+
+logic-reset:
+	tclsh scripts/logic_reset.tcl
+
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf $(COSIM_DIR) $(COSIM_LIB)

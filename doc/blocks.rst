@@ -14,9 +14,10 @@ its bodies on the rails. A body tied to the input would be forward biased during
 the plate is driven to the far reference. The top-plate switch is an NMOS of 0.45 um / 0.13 um in
 the kit's isolated p-well, with a bootstrapped gate from a 10 um square cap_cmim (152 fF). Its
 well follows vcm while it is on and drops to vss while it is off. It was first 0.45 um wide on the
-16 fF unit, and grew with the array to 1.31 um, so the 12 pF top plate still resets in about
-18 ns. The wider switch also holds the top plate when the bottom plates throw it at the start of
-track, which keeps its oxide at 1.36 V or less (the oxide_stress row).
+16 fF unit, and grew with the array to 1.31 um, so the 12 pF top plate still resets with a time
+constant of about 9 ns at ss. The wider switch also holds the top plate when the bottom plates
+throw it at the start of track, which keeps its oxide at 1.42 V or less at every corner and
+crossing (the oxide_stress row).
 
 .. list-table::
    :header-rows: 1

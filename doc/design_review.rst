@@ -72,9 +72,9 @@ otherwise.
      - The kickback row is a peak that includes the swing after the decision; used as offset it would
        shift the model by 1 to 1.6 LSB.
      - medium
-     - The kickback bench also prints the kick at the decision instant, and the model will take its
-       offset from decision runs at plus and minus half an LSB.
-     - Later work with the model (model_agreement, pending).
+     - The kickback bench also prints the kick at the decision instant, and the model takes its
+       offset from decision runs at plus and minus half an LSB, then a search between them.
+     - model bench and agree bench (model_agreement) at every corner.
    * - 9
      - A 4 um2 pair gives 2.8 mV, and a 40-sample sigma spreads by about 11 %, so a fixed seed can
        cross 4 mV.
@@ -96,7 +96,8 @@ otherwise.
      - Reference drivers sized for 150 Ohm on the MSB group at ss (0.3 ns array time constant). The
        kickback and decision benches run the whole analog side with its real drivers. No resistance
        was added in the hold's return, because the top-minus-hold change at the decision instant is
-       0.17, -0.05 and 0.21 mV at tt, ss and ff, inside the 0.1 LSB budget, and every code is exact.
+       -0.20, -0.15 and -0.14 mV at tt, ss and ff on the extracted core (model bench), inside the
+       0.1 LSB budget, and every code is exact.
      - kickback bench (kickback row) and decision bench.
    * - S3
      - A decision that moves at the capturing edge could be caught differently by separate flops for

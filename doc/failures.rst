@@ -158,3 +158,17 @@ Simulator
 - The decision bench set its step from the mean of both signs. At the 46 fF unit the switches'
   injection residual left 1.488 mV on one side, so the bench refused a figure. The step now
   follows the smaller side.
+
+Model bench
+-----------
+
+- The first comparator search used a trial at +1 LSB as the first trial of each run, to set the
+  latch high before the measured level. It decided low at ss: the first trial after the start is
+  also the warm-up, before the bootstrap capacitors have charged, and its top plate sits about
+  10 mV low (-7.2 mV for a +2.9 mV target). Each run now starts with a low reference trial, and
+  the warm-up trial's level is left out of the line fitted to the levels.
+- The agree bench's first converter deck loaded no control logic. The deck writer put the
+  project path in place of ``$ROOT`` in the deck but not in the files it includes, and d_cosim
+  looked for the library under a literal ``$ROOT``. The run went to its end with every code
+  undecided, and the code reader refused the log. The writer now writes out each included
+  project file, with the path in place, before the run.

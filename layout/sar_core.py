@@ -11,7 +11,7 @@ hold_netlist = "spice/vcm_hold.spice"
 switch_netlist = "spice/cm_switch.spice"
 comparator_netlist = "spice/strongarm.spice"
 
-GROUPS = [("b7", 128), ("b6", 64), ("b5", 32), ("b4", 16), ("b3", 8), ("b2", 4), ("b1", 2), ("b0", 1), ("bd", 1)]
+BUS_ORDER = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]
 SIZE = 16                  # array rows and columns, ring excluded
 GRID = 0.005
 
@@ -95,6 +95,18 @@ def cap_units(path):
     if not sides or len(set(sides)) != 1 or sides[0][0] != sides[0][1]:
         raise RuntimeError(f"the units of {path} are not one square size")
     return sides[0][0], len(sides)
+
+
+def group_counts(path):
+    """Units on each bottom-plate net of the array, in bus order. The drawn groups follow the
+    netlist, so the array generator's weights reach the extraction and the model."""
+    counts = dict.fromkeys(BUS_ORDER, 0)
+    for words in lines_of(path):
+        if len(words) >= 4 and words[3] == "cap_cmim":
+            if words[1] != "top" or words[2] not in counts:
+                raise RuntimeError(f"unit {words[0]} of {path} is not between top and a group")
+            counts[words[2]] += 1
+    return list(counts.items())
 
 
 def snap(value):
@@ -703,6 +715,7 @@ def draw_cm_switch(cap_side, iso_width, iso_length, switch_width, switch_length)
 
 # MAIN
 unit, _ = cap_units(cdac_netlist)
+GROUPS = group_counts(cdac_netlist)
 hold_side, hold_count = cap_units(hold_netlist)
 sizes = parameters(next(words for words in lines_of(comparator_netlist)
                         if words[0].lower() == ".subckt" and words[1] == "strongarm"))

@@ -5,7 +5,7 @@
 * body then follows vcm while on, so the boosted gate never sees more than vdd to the body, and
 * drops to vss while off, so a top plate at 0.2 V never forward-biases the well.
 xsw top gate vcm base sg13_lv_nmos w=1.31u l=0.13u ng=1
-+ as=0.4454p ad=0.4454p ps=3.3u pd=3.3u ; W/L 10, 1.5 kOhm at ss: 18 ns on the 12 pF top plate
++ as=0.4454p ad=0.4454p ps=3.3u pd=3.3u ; W/L 10, 0.77 kOhm at ss in the switch bench: 9 ns on the 12 pF top plate
 xiso base vdd vss isolbox w=9.29u l=8.74u ; holds xsw, xin and xcas, as drawn
 
 * BOOTSTRAP

@@ -1,0 +1,65 @@
+#!/usr/bin/env tclsh
+# The agreement bench at one corner: the whole converter on transistors (the adc bench's deck, with
+# sar_ctrl in d_cosim) and the model at the same eight source levels. The model takes its
+# parameters from its own circuit runs at this corner, which run beside the converter's transient,
+# and its nominal array, without mismatch draws.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here corner_runs.tcl]
+source [file join $here model.tcl]
+source [file join $here adc_measure.tcl]
+
+set conversions 8
+set search_steps 4
+
+proc fail {message} {
+    puts stderr "agree bench: $message"
+    exit 1
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    fail "SIGNOFF_DIR is not set"
+}
+set binary [file join $here .. build model model_sim]
+if {![file executable $binary]} {
+    fail "no model simulator at $binary (make model)"
+}
+
+if {[catch {
+    # TRANSISTORS
+    set deck [corner::bench_text bench/adc.sp]
+    set deck [regsub {^[^\n]*\n} $deck ""]
+    if {![regsub {\.endc\s*\n\.end\s*$} $deck "echo run_complete\n.endc\n.end\n" deck]} {
+        error "the adc bench does not end with .endc and .end"
+    }
+    set job [corner::start adc $deck]
+
+    # MODEL PARAMETERS
+    set params [corner::parameters $search_steps]
+    corner::finish $job
+    set record [adc::read_log [file join $env(SIGNOFF_DIR) adc.log]]
+    lassign [adc::compare $record $conversions] rows
+
+    # MODEL
+    set units [concat [dict get $params units] [dict get $params fixed]]
+    set sources [lmap row $rows {lindex $row 1}]
+    set folder [file join $env(SIGNOFF_DIR) model]
+    file mkdir $folder
+    set results [model::run $binary $folder [dict get $params scalars] $units $sources]
+} message]} {
+    fail $message
+}
+corner::report $params
+
+puts [format "%-10s %-12s %-12s %-8s %-8s %s" conversion source_v ideal transistors model difference]
+set worst 0
+foreach row $rows result $results {
+    lassign $row index source sampled expected measured
+    set code [lindex $result 0]
+    set difference [expr {abs($code - $measured)}]
+    if {$difference > $worst} {
+        set worst $difference
+    }
+    puts [format "%-10d %-12.7f %-12d %-8d %-8d %d" $index $source $expected $measured $code $difference]
+}
+puts "code_diff_max = $worst"

@@ -1,0 +1,2 @@
+* inner include
+rinner a b 1k

@@ -1,0 +1,3 @@
+Deck whose include is missing
+.include $ROOT/tests/cases/no_such.inc
+.end

@@ -44,7 +44,8 @@ one to open the sampling gates, then eight trials of two periods each and one to
 | ref_driver | spice/ref_driver.spice | split-gate inverter between vrefh and vrefl |
 | sar_core | spice/sar_core.spice, layout/sar_core.py | cdac, vcm_hold, both cm_switches and the comparator, drawn as one cell |
 | sar_adc | spice/sar_adc.spice | the whole analog side with its control buffers |
-| sar_ctrl | rtl/sar_ctrl.sv | conversion control, run in ngspice through d_cosim and Verilator |
+| sar_ctrl | rtl/sar_ctrl.sv | conversion control, run in ngspice through d_cosim and Verilator, and placed and routed by the kit's OpenROAD flow (flow/) |
+| sar_adc_model | model/sar_adc_model.sv | real-number model of the analog side, driven by sar_ctrl in Verilator |
 
 The core is drawn by one KLayout script from the kit's PCells: the 256 units in a 16 by 16
 common-centroid map inside a ring of dummy units, the top plate strapped on TopMetal1 with the
@@ -56,8 +57,11 @@ common-centroid quad. The cell is 50,400 um2.
 
 ## Results
 
-Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) on the
-sources committed with this table, with the core drawn and extracted (Magic, capacitance only)
+The datasheet, doc/datasheet.rst, gives every row at each corner with its margin, the pins, the
+timing, power by source, the noise estimate and what the source and references must provide.
+
+The converter rows below come from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) in
+the full CI run of commit dcddc19, with the core drawn and extracted (Magic, capacitance only)
 and the sampling gates, reference drivers and control buffers as schematic. The core's own
 configuration, `signoff run signoff/sar_core.toml`, gives DRC 0 and its kickback on a short
 fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limit (below).
@@ -72,16 +76,27 @@ fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limi
 | offset_sigma | 4 mV sigma, 40 samples at tt | 1.82 mV | extracted core | `offset` at tt_1p20V_27C, 40 samples |
 | offset_sigma_stretch | 2 mV (stretch) | 1.82 mV, met | extracted core | as above |
 | oxide_stress (our own) | 1.65 V at every corner and crossing | 1.42 V worst (ss, 1.32 V, 105 C) | extracted core | `stress` at each corner, 1.08 V and 1.32 V, -40 C and 105 C |
-| model_dnl, model_missing_codes, model_sndr, model_agreement | | not built | | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | |
+| model_dnl | 0.5 LSB, worst of 100 draws, every corner | 0.227, 0.203, 0.250 LSB at tt, ss, ff | model | `model` at each corner |
+| model_missing_codes | 0 | 0, 0, 0 | model | `model` at each corner |
+| model_sndr (stretch) | 48 dB | 49.62, 49.76, 49.50 dB, met | model | `model` at each corner |
+| model_agreement | 1 LSB | 0, 0, 0 LSB at tt, ss, ff | model and extracted core | `agree` at each corner |
+| logic_bench | 0 failures | 0 | RTL around the model | `logic` |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus | `reset` |
+| flow_setup, flow_hold | 0 ns slack or more, slow and fast, 5 % derate | 14.07 ns, 0.173 ns | routed control logic | `flow` |
+| flow_route | 0 violations | 0 | routed control logic | `flow` |
+
+The model and logic figures come from `signoff sim signoff/sar_adc.toml BENCH --corner NAME`, one
+bench at one corner, on the sources committed with this table.
 
 Power at tt by source: vrefh 8.26 uW, vdd 2.64 uW, vrefl 1.64 uW, vcm 0.33 uW (each source's
 average power as a magnitude, dvdd excluded). The adc bench counts no driver overlap at any
 corner. The kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt,
 ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.41, 3.73 mV, settled
 to 0.1 LSB in 0.46, 0.64, 0.37 ns). The planted faults are caught: a comparator tail ten times
-too long misses decision_time (17 ns at ss), and a layout slip that lands the dummy unit on the
-b0 line fails the core's match in `make pex`.
+too long misses decision_time (17 ns at ss), a layout slip that lands the dummy unit on the b0
+line fails the core's match in `make pex`, an array generator with the b5 and b4 weights swapped
+gives the model a DNL of 16 LSB and 64 missing codes at tt, and control logic that drives the
+PMOS gates as if active high fails the reset test (64 wrong outputs).
 
 The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
 sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
@@ -104,17 +119,22 @@ make test    # script and rule tests, the control logic's d_cosim check, the own
 `make` builds the control logic's d_cosim library from rtl/ with Verilator (through ngspice's
 vlnggen), checks that the committed array netlist matches its generator, draws the core
 (`make layout`, build/gds/sar_core.gds) and extracts it (`make pex`, build/pex/sar_core.spice).
-Longer runs outside CI, whose results are in the notes in doc/: `make blocks` (block benches on
-the schematic), `make crossings`, `make loads`, `make offset-split`, and
-`tclsh scripts/unit_sweep.tcl` (the unit sizing study).
+`make model` builds the model's simulator with Verilator (build/model/model_sim). `make logic`,
+`make logic-reset` and `make flow` run the control logic's bench, reset test and flow on their
+own. Longer runs outside CI, whose results are in the notes in doc/: `make blocks` (block benches
+on the schematic), `make crossings`, `make loads`, `make offset-split`,
+`tclsh scripts/unit_sweep.tcl` (the unit sizing study), and `make plots`, which installs
+gnuplot-nox where it is missing and draws the datasheet's plots.
 
 | configuration | kind | what it judges |
 |---|---|---|
 | signoff/sar_adc.toml | models | every row of the specification, and the oxide_stress row of our own, on the whole analog side with the extracted core |
 | signoff/sar_core.toml | analog | the drawn core: kit DRC, LVS, extraction, and its kickback on a short fixture |
 | bench/blocks.toml | | not a sign-off: the block benches on the schematic |
+| bench/plots.toml | | not a sign-off: the waveform and decision-sweep runs behind the plots |
 
-The tools needed are ngspice 45 with XSPICE d_cosim, Verilator, KLayout with the kit's PCells,
+The tools needed are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys with
+read_slang, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with the kit's PCells,
 Python 3 with the klayout module (`$PYTHON_EXE`, else python3), Tcl 8.6 with tcltest, GNU make
 and a C++ compiler, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool, which runs Magic and netgen for the extraction. `signoff run` ends in its verdict. Only
