@@ -62,9 +62,13 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(GDS)
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary folder, so
+# two layout runs at once (a fault's copy beside another) would delete each other's files. Each
+# build folder gets its own.
 $(GDS): layout/sar_core.py $(CORE_NETLISTS)
-	@mkdir -p $(BUILD)/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sar_core.py -rd output=$@ > $(BUILD)/gds/sar_core.log 2>&1 \
+	@mkdir -p $(BUILD)/gds/tmp
+	TMPDIR=$(CURDIR)/$(BUILD)/gds/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sar_core.py -rd output=$@ \
+	  > $(BUILD)/gds/sar_core.log 2>&1 \
 	  || { cat $(BUILD)/gds/sar_core.log; rm -f $@; exit 1; }
 
 pex: $(CORE_PEX)

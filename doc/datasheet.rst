@@ -14,13 +14,12 @@ its two inputs then lands on equal capacitances, so it moves both inputs alike. 
 inverters drive the bottom plates to VREFH or VREFL, and the control logic ``sar_ctrl`` reaches
 every analog control through a kit buffer (sg13g2_buf_1) on ``dvdd``.
 
-Unless a line says otherwise, the figures of the converter's rows come from
-``signoff run signoff/sar_adc.toml`` at commit dcddc19 in the full CI run, with the core (array,
-hold, both top-plate switches and comparator) drawn and extracted (Magic, capacitance only) and
-the sampling gates, reference drivers and control buffers simulated as schematic with estimated
-wire loads. We call that source "extracted core" below. The model, agree, logic, reset and flow
-figures come from ``signoff sim signoff/sar_adc.toml BENCH --corner NAME`` runs, one bench at one
-corner, on the sources committed with this datasheet.
+Unless a line says otherwise, every figure comes from ``signoff run signoff/sar_adc.toml`` in the
+full CI run of commit a64a827 (``bash .ci/run`` on a clean clone), with the core (array, hold,
+both top-plate switches and comparator) drawn and extracted (Magic, capacitance only) and the
+sampling gates, reference drivers and control buffers simulated as schematic with estimated wire
+loads. We call that source "extracted core" below. The model rows come from the model, with its
+parameters from runs on the extracted core at the same corner.
 
 Pins
 ----
@@ -185,7 +184,7 @@ hold plus its offset, its decision-instant kick and a seeded Gaussian noise. The
 ==============================  ==============  ==============  ==============
 Model parameter                 tt_1p20V_27C    ss_1p08V_m40C   ff_1p32V_105C
 ==============================  ==============  ==============  ==============
-unit capacitance                46.26 fF        50.79 fF        41.74 fF
+unit capacitance                46.26 fF        50.78 fF        41.73 fF
 array with its wiring           12.033 pF       13.192 pF       10.875 pF
 top-plate parasitic             106.2 fF        106.2 fF        106.2 fF
 trip point (top minus hold)     +0.265 mV       +0.251 mV       +0.237 mV

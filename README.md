@@ -60,8 +60,8 @@ common-centroid quad. The cell is 50,400 um2.
 The datasheet, doc/datasheet.rst, gives every row at each corner with its margin, the pins, the
 timing, power by source, the noise estimate and what the source and references must provide.
 
-The converter rows below come from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) in
-the full CI run of commit dcddc19, with the core drawn and extracted (Magic, capacitance only)
+Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) in the full
+CI run of commit a64a827 (`bash .ci/run` on a clean clone), with the core drawn and extracted (Magic, capacitance only)
 and the sampling gates, reference drivers and control buffers as schematic. The core's own
 configuration, `signoff run signoff/sar_core.toml`, gives DRC 0 and its kickback on a short
 fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limit (below).
@@ -85,13 +85,10 @@ fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limi
 | flow_setup, flow_hold | 0 ns slack or more, slow and fast, 5 % derate | 14.07 ns, 0.173 ns | routed control logic | `flow` |
 | flow_route | 0 violations | 0 | routed control logic | `flow` |
 
-The model and logic figures come from `signoff sim signoff/sar_adc.toml BENCH --corner NAME`, one
-bench at one corner, on the sources committed with this table.
-
 Power at tt by source: vrefh 8.26 uW, vdd 2.64 uW, vrefl 1.64 uW, vcm 0.33 uW (each source's
 average power as a magnitude, dvdd excluded). The adc bench counts no driver overlap at any
 corner. The kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt,
-ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.41, 3.73 mV, settled
+ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.40, 3.90 mV, settled
 to 0.1 LSB in 0.46, 0.64, 0.37 ns). The planted faults are caught: a comparator tail ten times
 too long misses decision_time (17 ns at ss), a layout slip that lands the dummy unit on the b0
 line fails the core's match in `make pex`, an array generator with the b5 and b4 weights swapped
