@@ -15,10 +15,10 @@ inverters drive the bottom plates to VREFH or VREFL, and the control logic ``sar
 every analog control through a kit buffer (sg13g2_buf_1) on ``dvdd``.
 
 Unless a line says otherwise, every figure comes from ``signoff run signoff/sar_adc.toml`` in the
-full CI run of commit a64a827 (``bash .ci/run`` on a clean clone), with the core (array, hold,
-both top-plate switches and comparator) drawn and extracted (Magic, capacitance only) and the
-sampling gates, reference drivers and control buffers simulated as schematic with estimated wire
-loads. We call that source "extracted core" below. The model rows come from the model, with its
+full CI run of commit 4c026af (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), with the
+core (array, hold, both top-plate switches and comparator) drawn and extracted (Magic,
+capacitance only) and the sampling gates, reference drivers and control buffers simulated as
+schematic with estimated wire loads. We call that source "extracted core" below. The model rows come from the model, with its
 parameters from runs on the extracted core at the same corner.
 
 Pins
@@ -153,8 +153,8 @@ flow_hold          0 ns slack or more, slow and fast, 5 % derate   0.173 ns     
 flow_route         0 detailed-route violations                     0               routed control logic      flow
 =================  ==============================================  ==============  ========================  ======
 
-Linearity of the model, worst of the 100 draws at each corner, from ``make plots``
-(``signoff sim signoff/sar_adc.toml model`` at the three corners):
+Linearity of the model, the draw with the worst DNL of the 100 at each corner, drawn from the
+model bench's files of the same CI run by the plot scripts of ``make plots``:
 
 .. image:: dnl_inl.png
    :alt: Model DNL and INL against code at tt, ss and ff

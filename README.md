@@ -60,8 +60,8 @@ common-centroid quad. The cell is 50,400 um2.
 The datasheet, doc/datasheet.rst, gives every row at each corner with its margin, the pins, the
 timing, power by source, the noise estimate and what the source and references must provide.
 
-Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF OPEN) in the full
-CI run of commit a64a827 (`bash .ci/run` on a clean clone), with the core drawn and extracted (Magic, capacitance only)
+Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF PASS) in the full
+CI run of commit 4c026af (`bash .ci/run` on a clean clone), with the core drawn and extracted (Magic, capacitance only)
 and the sampling gates, reference drivers and control buffers as schematic. The core's own
 configuration, `signoff run signoff/sar_core.toml`, gives DRC 0 and its kickback on a short
 fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limit (below).
@@ -90,20 +90,20 @@ average power as a magnitude, dvdd excluded). The adc bench counts no driver ove
 corner. The kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt,
 ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.40, 3.90 mV, settled
 to 0.1 LSB in 0.46, 0.64, 0.37 ns). The planted faults are caught: a comparator tail ten times
-too long misses decision_time (17 ns at ss), a layout slip that lands the dummy unit on the b0
+too long misses decision_time (17.0 ns at ss), a layout slip that lands the dummy unit on the b0
 line fails the core's match in `make pex`, an array generator with the b5 and b4 weights swapped
-gives the model a DNL of 16 LSB and 64 missing codes at tt, and control logic that drives the
-PMOS gates as if active high fails the reset test (64 wrong outputs).
+gives the model a DNL of 16.1 LSB at every corner, and control logic that drives the PMOS gates
+as if active high fails the reset test (64 wrong outputs).
 
 The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
 sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
 the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
 review table and the failure notes.
 
-Rows of the specification that are not built or not met are listed, each with its reason, in
-signoff/pending, which CI prints. Among them is the core's LVS item: the sign-off tool refuses the
-kit's isolbox device in a schematic, so the match that `make pex` runs on the core less its two
-isolated wells stands in for it.
+Every row of the specification is built and met. signoff/pending, which CI prints, holds the one
+open item: the core's LVS, because the sign-off tool refuses the kit's isolbox device in a
+schematic. The match that `make pex` runs on the core less its two isolated wells stands in for
+it, so the core's configuration ends SIGNOFF OPEN.
 
 ## Use
 
