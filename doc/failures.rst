@@ -178,8 +178,8 @@ Sign-off runs
 
 - The first full CI run with two circuit faults failed its fault check, although every row
   passed: both faults rebuild the core (``make pex``) in their own copies at the same time, and
-  the tail fault's layout run stopped with "No such file or directory:
-  '/tmp/via_stack_code_pre.py'". The kit's PCell library writes each preprocessed module to the
-  temporary folder under a fixed name and deletes it after loading, so two runs at once delete
-  each other's files. The layout rule now gives each build folder its own temporary folder
+  the tail fault's layout run stopped because via_stack_code_pre.py was missing from the
+  temporary folder. The kit's PCell library writes each preprocessed module to the temporary
+  folder under a fixed name and deletes it after loading, so two runs at once delete each
+  other's files. The layout rule now gives each build folder its own temporary folder
   (``TMPDIR``), and two copies built their layouts at once without a stop.

@@ -4,13 +4,7 @@ set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
 source [file join $root scripts logic_measure.tcl]
 
-if {[llength $argv] > 0} {
-    set work [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build flow]
-}
+set work [logic::work_folder $root flow $argv]
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "flow: $name is not set"

@@ -17,22 +17,11 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    fail "SIGNOFF_DIR is not set"
-}
-set binary [file join $here .. build model model_sim]
-if {![file executable $binary]} {
-    fail "no model simulator at $binary (make model)"
-}
-
 if {[catch {
+    set binary [corner::model_simulator]
+
     # TRANSISTORS
-    set deck [corner::bench_text bench/adc.sp]
-    set deck [regsub {^[^\n]*\n} $deck ""]
-    if {![regsub {\.endc\s*\n\.end\s*$} $deck "echo run_complete\n.endc\n.end\n" deck]} {
-        error "the adc bench does not end with .endc and .end"
-    }
-    set job [corner::start adc $deck]
+    set job [corner::start adc [corner::deck_body bench/adc.sp]]
 
     # MODEL PARAMETERS
     set params [corner::parameters $search_steps]

@@ -118,7 +118,9 @@ proc corner::read_array {path {cell sar_core}} {
 # RUNS
 # A deck gets the corner's header and netlist, then its body. ngspice's exit status misses most
 # errors inside .control, so each deck ends by echoing run_complete, and a log without it fails.
-proc corner::simulate {name body} {
+# start writes a deck and runs it in the background, finish waits for it. The log goes to a file,
+# so a long log never blocks the simulator on a full pipe.
+proc corner::start {name body} {
     global env
     foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($key)]} {
@@ -133,25 +135,11 @@ proc corner::simulate {name body} {
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel $body
     close $channel
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice stopped on $name: $message (see $log)"
-    }
-    return [check_log $name $log]
+    return [list [open |[list ngspice -b $deck > $log 2>@1] w] $name $log]
 }
 
-# Starts a deck in the background; finish waits for it. The log goes to a file, so a long log
-# never blocks the simulator on a full pipe.
-proc corner::start {name body} {
-    global env
-    set deck [file join $env(SIGNOFF_DIR) $name.sp]
-    set log [file join $env(SIGNOFF_DIR) $name.log]
-    set channel [open $deck w]
-    puts $channel "Aubit model parameters: $name"
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel $body
-    close $channel
-    return [list [open |[list ngspice -b $deck > $log 2>@1] w] $name $log]
+proc corner::simulate {name body} {
+    return [finish [start $name $body]]
 }
 
 proc corner::finish {job} {
@@ -190,6 +178,25 @@ proc corner::bench_text {file} {
         lappend lines [string map [list {$ROOT} $root] $line]
     }
     return [join $lines \n]
+}
+
+# A project deck without its title line, with run_complete echoed before its .endc.
+proc corner::deck_body {file} {
+    set body [regsub {^[^\n]*\n} [bench_text $file] ""]
+    if {![regsub {\.endc\s*\n\.end\s*$} $body "echo run_complete\n.endc\n.end\n" body]} {
+        error "$file does not end with .endc and .end"
+    }
+    return $body
+}
+
+# The model's simulator, built by make model
+proc corner::model_simulator {} {
+    variable root
+    set binary [file join $root build model model_sim]
+    if {![file executable $binary]} {
+        error "no model simulator at $binary (make model)"
+    }
+    return $binary
 }
 
 # UNIT CAPACITANCE
@@ -388,10 +395,7 @@ proc corner::noise {} {
         ".include $root/spice/strongarm.spice" \
         ".include $root/spice/cdac.spice" \
         ".include $root/spice/vcm_hold.spice" \
-        [regsub {^[^\n]*\n} [bench_text bench/noise.sp] ""]] \n]
-    if {![regsub {\.endc\s*\n\.end\s*$} $body "echo run_complete\n.endc\n.end\n" body]} {
-        error "the noise bench does not end with .endc and .end"
-    }
+        [deck_body bench/noise.sp]] \n]
     set log [simulate noise $body]
     if {![regexp -line {^noise_total_uv = (\S+)} $log -> total] || ![string is double -strict $total] || $total <= 0} {
         error "no noise estimate in the noise log"
@@ -433,8 +437,8 @@ proc corner::parameters {steps {matching 0.01}} {
     set scalars [dict create vrefh $vrefh vrefl $vrefl vcm $env(SIGNOFF_VCM) \
         parasitic [dict get $array parasitic] offset [dict get $comparator offset] \
         kick [dict get $comparator kick] noise $noise seed 1]
-    return [dict create units $units sigmas $sigmas fixed $fixed scalars $scalars vrefl $vrefl \
-        vrefh $vrefh sizes $sizes comparator $comparator]
+    return [dict create units $units sigmas $sigmas fixed $fixed scalars $scalars sizes $sizes \
+        comparator $comparator]
 }
 
 # Prints the parameters as the bench's own figures.

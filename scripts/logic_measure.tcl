@@ -12,6 +12,18 @@ proc logic::read_file {path} {
     return $text
 }
 
+# The work folder of a command: its argument, else signoff's run folder, else build/NAME.
+proc logic::work_folder {root name argv} {
+    global env
+    if {[llength $argv] > 0} {
+        return [file normalize [lindex $argv 0]]
+    }
+    if {[info exists env(SIGNOFF_DIR)]} {
+        return [file normalize $env(SIGNOFF_DIR)]
+    }
+    return [file join $root build $name]
+}
+
 proc logic::count {line value} {
     if {![string is integer -strict $value] || $value < 0} {
         error "not a count in line: $line"

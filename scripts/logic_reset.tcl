@@ -3,13 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_measure.tcl]
 
-if {[llength $argv] > 0} {
-    set work [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build logic_reset]
-}
+set work [logic::work_folder $root logic_reset $argv]
 
 if {[catch {
     set log [logic::icarus $work sar_ctrl_reset_tb \

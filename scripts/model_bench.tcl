@@ -22,15 +22,8 @@ proc fail {message} {
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_NETLIST)]} {
-    fail "SIGNOFF_DIR and SIGNOFF_NETLIST must be set"
-}
-set binary [file join $here .. build model model_sim]
-if {![file executable $binary]} {
-    fail "no model simulator at $binary (make model)"
-}
-
 if {[catch {
+    set binary [corner::model_simulator]
     set params [corner::parameters $search_steps]
 } message]} {
     fail $message
@@ -42,7 +35,10 @@ corner::report $params
 set units [dict get $params units]
 set sigmas [dict get $params sigmas]
 set fixed [dict get $params fixed]
-lassign [list [dict get $params vrefl] [dict get $params vrefh]] vrefl vrefh
+set vrefl [dict get $params scalars vrefl]
+set vrefh [dict get $params scalars vrefh]
+set folder [file join $env(SIGNOFF_DIR) draws]
+file mkdir $folder
 set ramp [model::ramp $vrefl $vrefh $per_code]
 set sine [model::sine $vrefl $vrefh $sine_count $sine_cycles]
 
@@ -55,8 +51,6 @@ if {[catch {
     for {set draw 1} {$draw <= $draws} {incr draw} {
         set drawn [concat [model::draw_units $units $sigmas $draw] $fixed]
         set scalars [dict replace [dict get $params scalars] seed $draw]
-        set folder [file join $env(SIGNOFF_DIR) draws]
-        file mkdir $folder
 
         set codes [lmap pair [model::run $binary $folder $scalars $drawn $ramp] {lindex $pair 0}]
         set linearity [model::linearity $codes $per_code]

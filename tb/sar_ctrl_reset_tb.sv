@@ -53,24 +53,14 @@ module sar_ctrl_reset_tb;
     end
   endtask
 
-  // Every output at its reset value, code known only
-  task automatic expect_reset;
-    expect_bits("sample", sample, 9'h1, 1);
-    expect_bits("sample_top", sample_top, 9'h1, 1);
-    expect_bits("ref_hi_n", ref_hi_n, 9'hff, 8);
-    expect_bits("ref_lo", ref_lo, 9'h000, 9);
-    expect_bits("clk_cmp", clk_cmp, 9'h0, 1);
-    expect_bits("valid", valid, 9'h0, 1);
-    expect_bits("code", code, 9'bx, 8);
-  endtask
-
-  task automatic expect_known;
-    expect_bits("sample", sample, 9'bx, 1);
-    expect_bits("sample_top", sample_top, 9'bx, 1);
-    expect_bits("ref_hi_n", ref_hi_n, 9'bx, 8);
-    expect_bits("ref_lo", ref_lo, 9'bx, 9);
-    expect_bits("clk_cmp", clk_cmp, 9'bx, 1);
-    expect_bits("valid", valid, 9'bx, 1);
+  // Every output known, and at its reset value while in reset (code known only)
+  task automatic expect_outputs(bit in_reset);
+    expect_bits("sample", sample, in_reset ? 9'h1 : 9'bx, 1);
+    expect_bits("sample_top", sample_top, in_reset ? 9'h1 : 9'bx, 1);
+    expect_bits("ref_hi_n", ref_hi_n, in_reset ? 9'hff : 9'bx, 8);
+    expect_bits("ref_lo", ref_lo, in_reset ? 9'h000 : 9'bx, 9);
+    expect_bits("clk_cmp", clk_cmp, in_reset ? 9'h0 : 9'bx, 1);
+    expect_bits("valid", valid, in_reset ? 9'h0 : 9'bx, 1);
     expect_bits("code", code, 9'bx, 8);
   endtask
 
@@ -80,17 +70,17 @@ module sar_ctrl_reset_tb;
     rst_n = 1'b0;
     repeat (clocks) begin
       @(negedge clk);
-      expect_reset();
+      expect_outputs(1'b1);
     end
     #(PERIOD / 4) rst_n = 1'b1;
     @(negedge clk);
-    expect_reset();
+    expect_outputs(1'b1);
   endtask
 
   task automatic run_known(int clocks);
     repeat (clocks) begin
       @(negedge clk);
-      expect_known();
+      expect_outputs(1'b0);
     end
   endtask
 
@@ -109,7 +99,7 @@ module sar_ctrl_reset_tb;
     #(PERIOD / 8) rst_n = 1'b0;
     #(PERIOD / 4) rst_n = 1'b1;
     @(negedge clk);
-    expect_reset();
+    expect_outputs(1'b1);
     run_known(3 * CONVERSION);
 
     $display("reset_tb: result checks %0d unknown %0d wrong %0d", checks, unknown, wrong);
