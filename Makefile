@@ -4,7 +4,7 @@ COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-scripts check-rules synth-ctrl model clean
+.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-tcl check-rules synth-ctrl model clean
 
 all: cosim cdac pex model
 
@@ -15,8 +15,8 @@ sim: cosim
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20V_27C
 	@cat $(ADC_RUN)/post.log
 
-test: all check-scripts check-rules check-ctrl
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) sar_core
+test: all check-tcl check-rules check-ctrl
+	$(PYTHON_EXE) layout/layout_rules.py $(GDS) sar_core
 	for config in $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -29,17 +29,17 @@ blocks:
 
 # Each block's shortest bench at the supply, temperature and passive crossings. Outside CI.
 crossings: all
-	tclsh scripts/crossings.tcl
+	tclsh studies/crossings.tcl
 
 # The comparator's offset with mismatch on the input pair alone, then on the rest alone.
 offset-split: all
-	tclsh scripts/offset_split.tcl
+	tclsh studies/offset_split.tcl
 
 # The converter benches with the core's extracted wire loads at half and one and a half times.
 loads: all
-	tclsh scripts/wire_loads.tcl
+	tclsh studies/wire_loads.tcl
 
-check-scripts: model
+check-tcl: model
 	tclsh tests/all.tcl
 
 check-rules:
@@ -73,13 +73,13 @@ $(GDS): layout/sar_core.py $(CORE_NETLISTS)
 
 pex: $(CORE_PEX)
 
-$(CORE_PEX): $(GDS) layout/extract.toml scripts/add_wells.tcl
+$(CORE_PEX): $(GDS) layout/extract.toml layout/add_wells.tcl
 	rm -rf $(PEX_DIR)
 	mkdir -p $(PEX_DIR)/schematic
 	cp spice/sar_core.spice spice/cdac.spice spice/vcm_hold.spice spice/strongarm.spice $(PEX_DIR)/schematic/
 	sed '/^xiso /d' spice/cm_switch.spice > $(PEX_DIR)/schematic/cm_switch.spice
 	signoff extract layout/extract.toml sar_core > $(PEX_DIR)/extract.log 2>&1 || { cat $(PEX_DIR)/extract.log; exit 1; }
-	tclsh scripts/add_wells.tcl $(BUILD)/extracted/sar_core.spice $@
+	tclsh layout/add_wells.tcl $(BUILD)/extracted/sar_core.spice $@
 
 # Picture of the drawn core for the documents
 doc/sar_core.png: $(GDS) layout/render.py
@@ -172,10 +172,10 @@ synth-ctrl:
 .PHONY: logic logic-reset flow
 
 logic:
-	tclsh scripts/logic_bench.tcl
+	tclsh bench/logic_bench.tcl
 
 logic-reset:
-	tclsh scripts/logic_reset.tcl
+	tclsh bench/logic_reset.tcl
 
 flow:
 	tclsh flow/run.tcl

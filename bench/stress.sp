@@ -32,7 +32,7 @@ cw_q q 0 5f
 
 * NODES OF THE JUDGED DEVICES
 * Both cm_switch instances (top plate and hold) and the comparator's input pair. The core is the
-* extracted netlist, which is flat and names an inner net instance_net. scripts/stress_post.tcl
+* extracted netlist, which is flat and names an inner net instance_net. bench/stress_post.tcl
 * reads the table that wrdata writes.
 .save v(vdd) v(vcm) v(xadc.top) v(xadc.hold) v(xadc.sample_top_a)
 + v(xadc.xcore.xsw_top_gate) v(xadc.xcore.xsw_top_base) v(xadc.xcore.xsw_top_casc)

@@ -70,7 +70,7 @@ inputs print no time and no kick.
 First sweep at the 16 fF unit
 -----------------------------
 
-``scripts/comparator_sweep.tcl`` runs every point from copies of the three decks in
+``studies/comparator_sweep.tcl`` runs every point from copies of the three decks in
 ``build/comparator_sweep/POINT/`` (configuration ``case.toml`` there), on the schematic. Peaks
 and decision kicks are in mV at tt, ss and ff, the offset sigma is over 40 seeded samples at
 tt, and decision times are in ns.
@@ -109,7 +109,7 @@ The unit capacitor as the second axis
 The first sweep held the array at its 16 fF unit. The peak kick grows with the pair's gate area
 and falls with the array's capacitance, and the offset falls with the square root of the pair's
 area, so the offset can only come down at a fixed kick if the unit grows with the pair. We ran
-``scripts/unit_sweep.tcl`` over three units, each with the pair (and tail) that its kick budget
+``studies/unit_sweep.tcl`` over three units, each with the pair (and tail) that its kick budget
 allows. The reference drivers and the top-plate switch are scaled with the unit, so their time
 constants stay at 0.3 ns and about 40 ns, and the hold is sized to match the array. Every figure
 comes from the whole analog side on the schematic, before the core was drawn, with the estimated
@@ -172,7 +172,7 @@ the schematic.
 Split offset run
 ----------------
 
-``make offset-split`` (scripts/offset_split.tcl) runs the fixture's offset deck at tt over 40
+``make offset-split`` (studies/offset_split.tcl) runs the fixture's offset deck at tt over 40
 seeded samples three times: with mismatch drawn for the input pair alone, for every other device
 of the comparator alone (the kit's ``mm_ok=0`` on the rest), and for all. Schematic, 18 um pair.
 

@@ -9,7 +9,7 @@ the bench is ``switch``, which places the switches alone on the schematic.
 Crossings
 ---------
 
-``make crossings`` (scripts/crossings.tcl) adds six corners to the sign-off configuration and to
+``make crossings`` (studies/crossings.tcl) adds six corners to the sign-off configuration and to
 the block configuration and runs the switch, kickback and decision benches there. The passives
 follow the transistors at the specification's corners (wcs with ss, bcs with ff); the last two
 columns cross them.
@@ -61,7 +61,7 @@ switch. These figures are from ``signoff run signoff/sar_adc.toml`` on the extra
 Wire loads
 ----------
 
-``make loads`` (scripts/wire_loads.tcl) scales every extracted wire capacitance of the core by 0.5
+``make loads`` (studies/wire_loads.tcl) scales every extracted wire capacitance of the core by 0.5
 and by 1.5 and runs the kickback, decision and adc benches at the three corners.
 
 =====================  ==========  ==========  ==========  ==========  ==========  ==========

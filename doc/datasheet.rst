@@ -167,7 +167,7 @@ and ``sar_ctrl`` itself drives it in Verilator, so the model converts with the r
 its timing. The charge on the top plate is fixed when ``sample_top`` falls, each bottom plate then
 follows its driver or floats, and at each rising ``clk_cmp`` the comparator decides on top minus
 hold plus its offset, its decision-instant kick and a seeded Gaussian noise. The model bench
-(scripts/model_bench.tcl) makes its own circuit runs at each corner before the model runs:
+(bench/model_bench.tcl) makes its own circuit runs at each corner before the model runs:
 
 - each unit's capacitance from one cap_cmim of the drawn size at the corner's models, and the
   units of each group counted in the extracted core, with the extracted wiring from the top plate
@@ -203,7 +203,7 @@ get 1.6 % to 2.0 %, so without any mismatch code 127 is 0.14 LSB narrow at tt (0
 0.15 at ff, from the extracted netlist alone). Mismatch and noise add the rest. The wiring figures
 are Magic's capacitance extraction of the drawn array.
 
-The agree bench (scripts/agree_bench.tcl) runs the adc bench's deck on the transistors and the
+The agree bench (bench/agree_bench.tcl) runs the adc bench's deck on the transistors and the
 model with its nominal array at the same eight source levels, each with its own circuit runs at
 the corner. Both gave the same codes at every corner (5, 250, 42, 213, 85, 171, 127 and 128).
 

@@ -112,7 +112,7 @@ Drawn core
 - The sign-off tool refuses the kit's isolbox device in a schematic ("neither a defined
   subcircuit nor a device of the kit"), although the kit's models define it and its KLayout
   deck extracts it, and Magic extracts no isolbox at all. The core is therefore extracted against
-  its schematic less the two well devices, and scripts/add_wells.tcl adds the wells back to the
+  its schematic less the two well devices, and layout/add_wells.tcl adds the wells back to the
   extracted netlist at the drawn size. The LVS item stands in the pending list as a tool limit.
 - Widening the top-plate switch to 1.31 um for the 12 pF array no longer fitted the drawn
   isolated well. The layout script stops with the well size it needs (w 9.29 um), and the netlist

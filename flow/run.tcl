@@ -2,7 +2,7 @@
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
-source [file join $root scripts logic_measure.tcl]
+source [file join $root measure logic_measure.tcl]
 
 set work [logic::work_folder $root flow $argv]
 foreach name {FLOW_HOME PDK_ROOT} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts bench_copies.tcl]
+source [file join $here .. measure bench_copies.tcl]
 
 # Sample standard deviation (n - 1), as the offset rows take it: 1 2 3 4 has 1.2910, where the
 # population deviation would be 1.1180.

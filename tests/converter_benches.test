@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 set work [file join $root build converter_test]
 
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 namespace import bench::read_text bench::write_text
 
 # Figures printed as "name = value"

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts corner_runs.tcl]
+source [file join $here .. measure corner_runs.tcl]
 
 proc case {name} {
     return [file join $::here cases $name]

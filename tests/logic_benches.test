@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root scripts logic_measure.tcl]
+source [file join $root measure logic_measure.tcl]
 set cases [file join $here cases logic]
 set work [makeDirectory logic_benches]
 

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts logic_measure.tcl]
+source [file join $here .. measure logic_measure.tcl]
 set cases [file join $here cases logic]
 
 proc case {name} {

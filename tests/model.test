@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts model.tcl]
+source [file join $here .. measure model.tcl]
 set cases [file join $here cases]
 set binary [file normalize [file join $here .. build model model_sim]]
 set scratch [file normalize [file join $here .. build model tests]]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts stress_measure.tcl]
+source [file join $here .. measure stress_measure.tcl]
 set cases [file join $here cases]
 set ports {top v(top) ctl v(ctl) vdd v(vdd) vss 0}
 

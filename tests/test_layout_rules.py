@@ -7,7 +7,7 @@ import unittest
 
 import klayout.db as db
 
-SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts", "layout_rules.py")
+SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "layout_rules.py")
 
 ACTIV = (1, 0)
 CONT = (6, 0)

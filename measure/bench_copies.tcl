@@ -66,9 +66,9 @@ proc bench::relative {directory} {
 
 # A configuration in directory that lists the cells and names each copied deck as its own bench
 proc bench::config {directory cells decks} {
-    set lines [list {include = "signoff/sar_adc.limits.toml"} {} {[library]} \
+    set lines [list {include = ["signoff/sar_adc.limits.toml", "bench/tolerances.toml"]} {} {[library]} \
         "cells = \[\"[join $cells {", "}]\"\]" {schematic = "spice/{cell}.spice"} {} \
-        {[spice]} {options = "abstol=1e-14 chgtol=1e-16 rshunt=1e12"} {} {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+        {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
     foreach deck $decks {
         lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"[relative $directory]/$deck.sp\""
     }

@@ -4,8 +4,8 @@
 # by sar_ctrl. Prints the worst DNL, missing-code count and SNDR over the draws.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here corner_runs.tcl]
-source [file join $here model.tcl]
+source [file join $here .. measure corner_runs.tcl]
+source [file join $here .. measure model.tcl]
 
 set draws 100
 set per_code 128

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/unit_sweep.tcl ?POINT ...?   (from the project root)
+# Usage: tclsh studies/unit_sweep.tcl ?POINT ...?   (from the project root)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build unit_sweep]
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 namespace import bench::read_text bench::write_text
 
 # SIZING POINTS
@@ -105,13 +105,13 @@ proc prepare {name side wpair nf wtail} {
         write_text [file join $directory $deck] [string map $map [read_text [file join $root bench $deck]]]
     }
 
-    set lines [list {include = "signoff/sar_adc.limits.toml"} {} {[library]} \
+    set lines [list {include = ["signoff/sar_adc.limits.toml", "bench/tolerances.toml"]} {} {[library]} \
         "cells = \[\"[join $leaves {", "}]\"\]" "schematic = \"$relative/{cell}.spice\"" {} \
-        {[spice]} {options = "abstol=1e-14 chgtol=1e-16 rshunt=1e12"} {} {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+        {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
     foreach deck {kickback decision offset adc} {
         lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"$relative/$deck.sp\""
         if {$deck eq "adc"} {
-            lappend lines {post = "tclsh scripts/adc_post.tcl"} {minutes = 40}
+            lappend lines {post = "tclsh bench/adc_post.tcl"} {minutes = 40}
         }
     }
     set config [file join $directory case.toml]

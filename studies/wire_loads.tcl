@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/wire_loads.tcl   (from the project root; make loads)
+# Usage: tclsh studies/wire_loads.tcl   (from the project root; make loads)
 # The converter benches with every extracted wire capacitance of the core scaled by 0.5 and 1.5,
 # to show that no deck stops when extraction moves the core's loads. Outside CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build loads]
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 namespace import bench::read_text bench::write_text
 
 set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_105C}

@@ -2,7 +2,7 @@
 # Reads the adc bench's log in $SIGNOFF_DIR and prints the code table, the worst code error, the
 # power of the analog supplies and references, and the count of driver overlaps.
 
-source [file join [file dirname [info script]] adc_measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure adc_measure.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "SIGNOFF_DIR is not set"

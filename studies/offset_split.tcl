@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/offset_split.tcl   (from the project root; make offset-split)
+# Usage: tclsh studies/offset_split.tcl   (from the project root; make offset-split)
 # The comparator's offset on its fixture with mismatch drawn for one group of devices only: the
 # input pair alone, then everything but the pair (the latch, the tail and the reset devices).
 # The others get mm_ok=0, the kit's switch that draws no mismatch for an instance. Outside CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build offset_split]
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 namespace import bench::read_text bench::write_text
 
 set samples 40

@@ -5,9 +5,9 @@
 # and its nominal array, without mismatch draws.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here corner_runs.tcl]
-source [file join $here model.tcl]
-source [file join $here adc_measure.tcl]
+source [file join $here .. measure corner_runs.tcl]
+source [file join $here .. measure model.tcl]
+source [file join $here .. measure adc_measure.tcl]
 
 set conversions 8
 set search_steps 4

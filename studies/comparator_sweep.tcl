@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/comparator_sweep.tcl ?POINT ...?   (from the project root)
+# Usage: tclsh studies/comparator_sweep.tcl ?POINT ...?   (from the project root)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build comparator_sweep]
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 
 # SIZING POINTS
 # name, input pair width and length, tail width and length

@@ -2,7 +2,7 @@
 # Reads the stress bench's waveforms in $SIGNOFF_DIR and prints the largest voltage across any two
 # terminals of every device of both top-plate switches and of the comparator's input pair.
 
-source [file join [file dirname [info script]] stress_measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure stress_measure.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "SIGNOFF_DIR is not set"

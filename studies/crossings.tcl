@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/crossings.tcl   (from the project root; make crossings)
+# Usage: tclsh studies/crossings.tcl   (from the project root; make crossings)
 # Each block's shortest bench at the crossings that the specification's ranges allow, outside CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
-source [file join $root scripts bench_copies.tcl]
+source [file join $root measure bench_copies.tcl]
 namespace import bench::write_text
 
 # CROSSING CORNERS

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic_measure.tcl]
+source [file join $root measure logic_measure.tcl]
 
 set work [logic::work_folder $root logic_reset $argv]
 

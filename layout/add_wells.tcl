@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/add_wells.tcl EXTRACTED OUTPUT
+# Usage: tclsh layout/add_wells.tcl EXTRACTED OUTPUT
 # Magic extracts no isolbox, so the core's own extracted netlist is Magic's with the isolated well
 # of every cm_switch added back: the instance and size of spice/cm_switch.spice, on the flattened
 # nets that Magic names instance_node.
@@ -7,7 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv extracted output
 if {$output eq ""} {
-    puts stderr "usage: tclsh scripts/add_wells.tcl EXTRACTED OUTPUT"
+    puts stderr "usage: tclsh layout/add_wells.tcl EXTRACTED OUTPUT"
     exit 2
 }
 
@@ -64,7 +64,7 @@ foreach {instance nets} $instances {
     lappend lines "X${instance}_well [join $nodes] isolbox $sizes"
 }
 
-if {![regsub {\n\.ends} $text "\n* ISOLATED WELLS, added by scripts/add_wells.tcl\n[join $lines \n]\n.ends" text]} {
+if {![regsub {\n\.ends} $text "\n* ISOLATED WELLS, added by layout/add_wells.tcl\n[join $lines \n]\n.ends" text]} {
     puts stderr "$extracted: no .ends"
     exit 1
 }

@@ -120,7 +120,7 @@ vlnggen), checks that the committed array netlist matches its generator, draws t
 `make logic-reset` and `make flow` run the control logic's bench, reset test and flow on their
 own. Longer runs outside CI, whose results are in the notes in doc/: `make blocks` (block benches
 on the schematic), `make crossings`, `make loads`, `make offset-split`,
-`tclsh scripts/unit_sweep.tcl` (the unit sizing study), and `make plots`, which installs
+`tclsh studies/unit_sweep.tcl` (the unit sizing study), and `make plots`, which installs
 gnuplot-nox where it is missing and draws the datasheet's plots.
 
 | configuration | kind | what it judges |
