@@ -7,6 +7,9 @@ namespace eval adc {}
 # the DAC level, so the code is floor((vin - vrefl) / lsb) inside the range. Returns the code and the
 # top plate after the last trial.
 proc adc::ideal {vin vrefl vrefh vcm bits} {
+    if {$vrefh <= $vrefl} {
+        error "references out of order: vrefl $vrefl V is not below vrefh $vrefh V"
+    }
     set full [expr {1 << $bits}]
     set code 0
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {

@@ -1,6 +1,7 @@
 # Circuit runs that give the model its parameters at one corner: the array read from the extracted
-# core, the unit capacitance, the comparator's trip point and decision-instant kick on the whole
-# analog side, and the noise estimate. Each run is a deck of its own in $SIGNOFF_DIR.
+# core, the unit capacitance, the comparator's trip points after a low and a high decision and its
+# decision-instant kicks on the whole analog side, and the noise estimate. Each run is a deck of its
+# own in $SIGNOFF_DIR.
 
 namespace eval corner {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -313,55 +314,96 @@ proc corner::read_trials {log} {
     return $trials
 }
 
-# TRIP POINT AND KICK
-# The trip point is the top-minus-hold level where decisions change sign. A first run checks both
-# signs at half an LSB (each trial overturning the one before, which also gives the decision-instant
-# kick). The first trial of a run is also its warm-up, which leaves the top plate several millivolts
-# low, so it is always a low one and is not used as a level. Each later run repeats one level after
-# a low and after a high decision and halves the bracket; a level that decides both ways lies in
-# the hysteresis band and ends the search. The trip point in top-minus-hold terms comes from a line
-# fitted to every trial's level and step.
-# The model's offset is then the level that, added to the kick, cancels the trip point. The runner
-# is called with a run name and four steps, and returns four trials as corner::trials does.
+# TRIP POINTS AND KICKS
+# The comparator trips at one top-minus-hold level after a low decision and at another after a high
+# one, because the SR latch holds the last decision and q can only move away from it, which sets
+# the kick at the decision. The first trial of a run is also its warm-up, which leaves the top plate several millivolts low, so
+# it is always a low one and is not used as a level. A first run brackets both trip points at half
+# an LSB: below it after a low decision, above it after a low decision, below it after a high
+# decision. Each later run takes one step of both searches, the level searched after a low decision
+# second, then half an LSB, which must decide high, and the level searched after a high decision
+# last. Trip points come from a line fitted to every trial's level and step, and each kick is the
+# mean over the trials where q rose or fell. The runner is called with a run name and four steps,
+# and returns four trials as corner::trials does.
 proc corner::comparator {lsb steps {runner corner::trials}} {
     set half [expr {$lsb / 2.0}]
     set points {}
-    set ends [{*}$runner ends [list [expr {-$lsb}] $half [expr {-$half}] $half]]
-    foreach trial $ends step [list [expr {-$lsb}] $half [expr {-$half}] $half] expected {0 1 0 1} {
+    set kicks {rising {} falling {}}
+
+    # BRACKET
+    set levels [list [expr {-$lsb}] [expr {-$half}] $half [expr {-$half}]]
+    set ends [{*}$runner ends $levels]
+    set previous {"" " after a low decision" " after a low decision" " after a high decision"}
+    foreach trial $ends step $levels expected {0 0 1 0} after $previous {
         if {[dict get $trial high] != $expected} {
-            error "at [format %.3f [expr {$step * 1e3}]] mV the comparator decided [dict get $trial high], not $expected: the trip point lies outside half an LSB"
-        }
-        if {$expected} {
-            lappend points [list $step [dict get $trial diff]]
+            error "at [format %.3f [expr {$step * 1e3}]] mV$after the comparator decided [dict get $trial high], not $expected: the trip point lies outside half an LSB"
         }
     }
-    lappend points [list [expr {-$half}] [dict get [lindex $ends 2] diff]]
-    set kicks [lmap trial [lrange $ends 1 end] {dict get $trial kick}]
+    comparator_trials $ends $levels points kicks
+    set after_low [list [expr {-$half}] $half]
+    set after_high [list [expr {-$half}] $half]
 
-    set low [expr {-$half}]
-    set high $half
+    # SEARCH
+    # Half an LSB after a high decision is tried only when the second trial goes high. Should none
+    # have done so by the last run, that run puts half an LSB in place of its search level after a
+    # low decision, which closes the other bracket at the cost of one step of this one.
+    set closed 0
     for {set index 1} {$index <= $steps} {incr index} {
-        set step [expr {($low + $high) / 2.0}]
-        set run [{*}$runner search_$index [list [expr {-$lsb}] $step $lsb $step]]
-        if {[dict get [lindex $run 0] high] || ![dict get [lindex $run 2] high]} {
+        set low_level [expr {[tcl::mathop::+ {*}$after_low] / 2.0}]
+        set high_level [expr {[tcl::mathop::+ {*}$after_high] / 2.0}]
+        set forced [expr {$index == $steps && !$closed}]
+        if {$forced} {
+            set low_level $half
+        }
+        set levels [list [expr {-$lsb}] $low_level $half $high_level]
+        set run [{*}$runner search_$index $levels]
+        lassign $run warmup first reference second
+        if {[dict get $warmup high] || ($forced && ![dict get $first high])} {
             error "a reference trial of search run $index decided the wrong way"
         }
-        lappend points [list $step [dict get [lindex $run 1] diff]] [list $step [dict get [lindex $run 3] diff]]
-        set count [expr {[dict get [lindex $run 1] high] + [dict get [lindex $run 3] high]}]
-        if {$count == 2} {
-            set high $step
-        } elseif {$count == 0} {
-            set low $step
-        } else {
-            set low [set high $step]
-            break
+        if {![dict get $reference high]} {
+            error "at half an LSB after a [expr {[dict get $first high] ? {high} : {low}}] decision search run $index decided low: the trip point lies outside half an LSB"
+        }
+        comparator_trials $run $levels points kicks
+
+        # a high decision brings the upper end down, a low one the lower end up
+        if {!$forced} {
+            lset after_low [dict get $first high] $low_level
+        }
+        lset after_high [dict get $second high] $high_level
+        set closed [expr {$closed || [dict get $first high] || [dict get $second high]}]
+    }
+    if {!$closed} {
+        error "no trial after a high decision went high at half an LSB or below, so that trip point is not bracketed"
+    }
+
+    # FIGURES
+    lassign [fit $points] gain intercept
+    set result [dict create gain $gain]
+    foreach {name bracket} [list after_low $after_low after_high $after_high] {
+        dict set result trip_$name [expr {$intercept + $gain * [tcl::mathop::+ {*}$bracket] / 2.0}]
+    }
+    dict set result resolution [expr {$gain * max([lindex $after_low 1] - [lindex $after_low 0],
+        [lindex $after_high 1] - [lindex $after_high 0])}]
+    dict for {sign values} $kicks {
+        if {[llength $values] == 0} {
+            error "no trial where q went [string map {rising up falling down} $sign]"
+        }
+        dict set result kick_$sign [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    }
+    return $result
+}
+
+# Adds a run's trials after its warm-up to the fit's points, and the kick of every trial where q
+# changed to the kicks of its sign.
+proc corner::comparator_trials {trials levels points_name kicks_name} {
+    upvar 1 $points_name points $kicks_name kicks
+    foreach trial [lrange $trials 1 end] step [lrange $levels 1 end] {
+        lappend points [list $step [dict get $trial diff]]
+        if {[dict get $trial flipped]} {
+            dict lappend kicks [expr {[dict get $trial high] ? "rising" : "falling"}] [dict get $trial kick]
         }
     }
-    lassign [fit $points] gain intercept
-    set trip [expr {$intercept + $gain * ($low + $high) / 2.0}]
-    set kick [expr {[tcl::mathop::+ {*}$kicks] / double([llength $kicks])}]
-    return [dict create trip $trip kick $kick offset [expr {-$trip - $kick}] gain $gain \
-        resolution [expr {$gain * ($high - $low)}]]
 }
 
 # Least-squares line through {x y} points; returns gain and intercept.
@@ -416,6 +458,9 @@ proc corner::parameters {steps {matching 0.01}} {
     }
     set vrefl $env(SIGNOFF_VREFL)
     set vrefh $env(SIGNOFF_VREFH)
+    if {![string is double -strict $vrefl] || ![string is double -strict $vrefh] || $vrefh <= $vrefl} {
+        error "references out of order or not numbers: vrefl $vrefl, vrefh $vrefh"
+    }
     set array [read_array $env(SIGNOFF_NETLIST)]
 
     set sizes {}
@@ -435,8 +480,8 @@ proc corner::parameters {steps {matching 0.01}} {
     set comparator [comparator $lsb $steps]
     set noise [noise]
     set scalars [dict create vrefh $vrefh vrefl $vrefl vcm $env(SIGNOFF_VCM) \
-        parasitic [dict get $array parasitic] offset [dict get $comparator offset] \
-        kick [dict get $comparator kick] noise $noise seed 1]
+        parasitic [dict get $array parasitic] trip_after_low [dict get $comparator trip_after_low] \
+        trip_after_high [dict get $comparator trip_after_high] noise $noise seed 1]
     return [dict create units $units sigmas $sigmas fixed $fixed scalars $scalars sizes $sizes \
         comparator $comparator]
 }
@@ -452,9 +497,10 @@ proc corner::report {params} {
         {*}[lmap unit [dict get $params fixed] {lindex $unit 1}]]
     puts "array_pf = [format %.4f [expr {$total * 1e12}]]"
     puts "parasitic_ff = [format %.2f [expr {[dict get $scalars parasitic] * 1e15}]]"
-    puts "trip_mv = [format %.4f [expr {[dict get $comparator trip] * 1e3}]]"
-    puts "trip_resolution_mv = [format %.4f [expr {[dict get $comparator resolution] * 1e3}]]"
-    puts "decision_kick_mv = [format %.4f [expr {[dict get $scalars kick] * 1e3}]]"
-    puts "comparator_offset_mv = [format %.4f [expr {[dict get $scalars offset] * 1e3}]]"
+    foreach {figure key} {trip_after_low_mv trip_after_low trip_after_high_mv trip_after_high
+            trip_resolution_mv resolution decision_kick_rising_mv kick_rising
+            decision_kick_falling_mv kick_falling} {
+        puts "$figure = [format %.4f [expr {[dict get $comparator $key] * 1e3}]]"
+    }
     puts "noise_estimate_uv = [format %.1f [expr {[dict get $scalars noise] * 1e6}]]"
 }

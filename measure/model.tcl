@@ -1,5 +1,6 @@
 namespace eval model {
     variable levels 256
+    variable references {vrefl 0.2 vrefh 1.0}   ;# the simulator's own defaults
 }
 
 # IDEAL CONVERTER
@@ -8,13 +9,26 @@ namespace eval model {
 source [file join [file dirname [info script]] adc_measure.tcl]
 
 proc model::ideal {bits vrefl vrefh vcm vin} {
+    model::check_references $vrefl $vrefh
     lassign [adc::ideal $vin $vrefl $vrefh $vcm $bits] code top
     return [dict create code $code top $top]
 }
 
+# Swapped references would give a full-scale code with no message, so every caller stops on them.
+proc model::check_references {vrefl vrefh} {
+    if {![string is double -strict $vrefl] || ![string is double -strict $vrefh]} {
+        error "references not numbers: vrefl $vrefl, vrefh $vrefh"
+    }
+    if {$vrefh <= $vrefl} {
+        error "references out of order: vrefl $vrefl V is not below vrefh $vrefh V"
+    }
+}
+
 # PARAMETER FILE
 # Keys and groups are checked by the model itself, which stops on anything it does not know.
+# A reference left out takes the simulator's default.
 proc model::write_params {path params units} {
+    variable references
     set lines {}
     dict for {key value} $params {
         if {$key eq "seed"} {
@@ -39,6 +53,7 @@ proc model::write_params {path params units} {
         }
         lappend lines [format "unit %d %.17g" $group $capacitance]
     }
+    model::check_references {*}[dict values [dict merge $references [dict filter $params key vrefl vrefh]]]
 
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -164,6 +179,7 @@ proc model::ramp {vrefl vrefh per_code} {
     if {![string is entier -strict $per_code] || $per_code < 1} {
         error "bad count a code: $per_code"
     }
+    model::check_references $vrefl $vrefh
     set lsb [expr {($vrefh - $vrefl) / double($levels)}]
     set step [expr {$lsb / $per_code}]
     set first [expr {$vrefl - 2 * $lsb}]
@@ -238,6 +254,7 @@ proc model::sine {vrefl vrefh count cycles} {
             || 2 * $cycles >= $count || $cycles % 2 == 0 || [model::gcd $cycles $count] != 1} {
         error "cycles $cycles must be odd, prime to the count $count and under half of it"
     }
+    model::check_references $vrefl $vrefh
     set centre [expr {($vrefl + $vrefh) / 2.0}]
     set amplitude [expr {($vrefh - $vrefl) * ($levels - 1) / (2.0 * $levels)}]
     set inputs {}

@@ -18,8 +18,8 @@ module sar_adc_model (
   real vrefl = 0.2;
   real vcm = 0.6;
   real parasitic = 0.0;   // Cpar
-  real offset = 0.0;
-  real kick = 0.0;
+  real trip_after_low = 0.0;    // top minus hold where a decision goes high, after a low one
+  real trip_after_high = 0.0;   // the same after a high decision
   real noise = 0.0;
   real capacitance [GROUPS];
   longint unsigned state = 0;
@@ -137,8 +137,8 @@ module sar_adc_model (
       else if (key == "vrefl") vrefl = number_of(first, path, number);
       else if (key == "vcm") vcm = number_of(first, path, number);
       else if (key == "parasitic") parasitic = number_of(first, path, number);
-      else if (key == "offset") offset = number_of(first, path, number);
-      else if (key == "kick") kick = number_of(first, path, number);
+      else if (key == "trip_after_low") trip_after_low = number_of(first, path, number);
+      else if (key == "trip_after_high") trip_after_high = number_of(first, path, number);
       else if (key == "noise") noise = number_of(first, path, number);
       else if (key == "seed") begin
         if (!is_count(first))
@@ -149,6 +149,9 @@ module sar_adc_model (
       end
     end
     $fclose(file);
+
+    if (vrefh <= vrefl)
+      $fatal(1, "sar_adc_model: %s: vrefl %g V is not below vrefh %g V", path, vrefl, vrefh);
   endtask
 
   // NOISE
@@ -217,10 +220,13 @@ module sar_adc_model (
   always @(sample, sample_top, ref_hi_n, ref_lo, vin) settle();
 
   // COMPARATOR
-  // The SR latch holds the decision until the next evaluation.
+  // The SR latch holds the decision until the next evaluation, and each evaluation trips at the
+  // level that belongs to the decision held. At the first trial of a conversion that is the last
+  // trial of the conversion before, as in the circuit. The first trial after start-up follows a low
+  // decision.
   initial cmp = 1'b0;
 
   always @(posedge clk_cmp)
-    cmp <= top - vcm + kick + offset + noise * gaussian() > 0.0;
+    cmp <= top - vcm + noise * gaussian() > (cmp ? trip_after_high : trip_after_low);
 
 endmodule

@@ -19,6 +19,14 @@ test ideal-worked-case {6 bits, 0.4 V and 1.4 V references, 0.9 V common mode, 1
     list $code [format %.5f $top]
 } -result {38 0.89375}
 
+test ideal-swapped {references in swapped order fail} -body {
+    adc::ideal 1.0 1.4 0.4 0.9 6
+} -returnCodes error -result {references out of order: vrefl 1.4 V is not below vrefh 0.4 V}
+
+test ideal-equal {equal references fail} -body {
+    adc::ideal 0.6 0.6 0.6 0.6 8
+} -returnCodes error -result {references out of order: vrefl 0.6 V is not below vrefh 0.6 V}
+
 test ideal-code-centres {each mid-code input gives its own code} -body {
     set codes {}
     foreach code {5 250 42 213 85 171 127 128 0 255} {

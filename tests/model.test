@@ -90,6 +90,14 @@ test ideal-worked-case {6 bits, 0.4 V and 1.4 V references, 0.9 V common mode, 1
     list [dict get $result code] [format %.6f [dict get $result top]]
 } -result {38 0.893750}
 
+test ideal-swapped {references in swapped order stop the ideal converter} -body {
+    model::ideal 6 1.4 0.4 0.9 1.0
+} -returnCodes error -result {references out of order: vrefl 1.4 V is not below vrefh 0.4 V}
+
+test ideal-equal {equal references stop the ideal converter} -body {
+    model::ideal 8 0.6 0.6 0.6 0.6
+} -returnCodes error -result {references out of order: vrefl 0.6 V is not below vrefh 0.6 V}
+
 test ideal-edges {just below and just above the mid-scale edge} -body {
     list [dict get [model::ideal 8 0.2 1.0 0.6 [expr {0.6 - 1e-9}]] code] [dict get [model::ideal 8 0.2 1.0 0.6 [expr {0.6 + 1e-9}]] code]
 } -result {127 128}
@@ -102,6 +110,14 @@ test model-worked-case {the 8-bit control on a 6-bit array: 32 to 1 units on b7 
     lassign [lindex [converter worked {vrefh 1.4 vrefl 0.4 vcm 0.9} $units {1.0}] 0] code top
     list [expr {$code >> 2}] $code [expr {abs($top - 0.89375) < 1e-6}]
 } -result {38 155 1}
+
+test model-swapped {the simulator stops on swapped references} -body {
+    simulate +model_params=[file join $cases model_params_swapped.txt] +inputs=[file join $cases model_inputs.txt]
+} -returnCodes error -match glob -result {*model_params_swapped.txt: vrefl 1 V is not below vrefh 0.2 V*}
+
+test model-equal {the simulator stops on equal references} -body {
+    simulate +model_params=[file join $cases model_params_equal.txt] +inputs=[file join $cases model_inputs.txt]
+} -returnCodes error -match glob -result {*model_params_equal.txt: vrefl 0.6 V is not below vrefh 0.6 V*}
 
 test model-order {each code line belongs to the input on the same line} -body {
     set inputs [lmap code {5 250 42 213 85 171 127 128} {mid_code $code}]
@@ -217,20 +233,44 @@ test ramp-span {two codes beyond each end, per_code inputs a code} -body {
     list [llength $inputs] [format %.7f [lindex $inputs 0]] [format %.7f [lindex $inputs end]]
 } -result {1040 0.1941406 1.0058594}
 
-# OFFSET, KICK AND NOISE
-test offset-sign {a positive offset reads the top plate high and lowers the code} -body {
-    set offset [expr {0.75 * $lsb}]
-    list [codes_of [converter offset [list offset $offset] {} [list [mid_code 128]]]] \
-        [codes_of [converter offset [list offset [expr {-$offset}]] {} [list [mid_code 127]]]] \
-        [codes_of [converter offset [list offset [expr {0.25 * $lsb}]] {} [list [mid_code 128]]]]
+# TRIP POINTS AND NOISE
+proc trips {level} {
+    return [list trip_after_low $level trip_after_high $level]
+}
+
+test trip-sign {a trip point below zero reads the top plate high and lowers the code} -body {
+    set trip [expr {-0.75 * $lsb}]
+    list [codes_of [converter trip [trips $trip] {} [list [mid_code 128]]]] \
+        [codes_of [converter trip [trips [expr {-$trip}]] {} [list [mid_code 127]]]] \
+        [codes_of [converter trip [trips [expr {-0.25 * $lsb}]] {} [list [mid_code 128]]]]
 } -result {127 128 128}
 
-test kick-sign {the kick adds to the offset at the decision} -body {
-    set kick [expr {0.75 * $lsb}]
-    list [codes_of [converter kick [list kick $kick] {} [list [mid_code 128]]]] \
-        [codes_of [converter kick [list kick [expr {-$kick}]] {} [list [mid_code 127]]]] \
-        [codes_of [converter kick [list kick $kick offset [expr {-$kick}]] {} [list [mid_code 128]]]]
-} -result {127 128 128}
+# Code 10 ends on a high decision (its LSB trial is dropped) and code 11 on a low one, so each sets
+# the decision held at the first trial of the conversion after it. A quarter LSB above mid-scale
+# leaves top 0.78 mV below hold at the MSB trial, and every other trial at 1.56 mV or more.
+test trip-held-decision {each trip point acts only after its own decision} -body {
+    set trip [expr {-0.4 * $lsb}]
+    set above [expr {0.6 + 0.25 * $lsb}]
+    set inputs [list [mid_code 10] $above [mid_code 11] $above]
+    list [codes_of [converter trip [list trip_after_high $trip] {} $inputs]] \
+        [codes_of [converter trip [list trip_after_low $trip] {} $inputs]]
+} -result {{10 127 11 128} {10 128 11 127}}
+
+# Mid-scale plus 0.2 mV leaves top 0.2 mV below hold at the MSB trial, between trip points of
+# +0.5 mV after a low decision and -0.5 mV after a high one.
+test hysteresis-previous {an input between the trip points takes its code from the decision before} -body {
+    set inputs [list [mid_code 10] 0.6002 [mid_code 11] 0.6002]
+    list [codes_of [converter hysteresis {trip_after_low 0.5e-3 trip_after_high -0.5e-3} {} $inputs]] \
+        [codes_of [converter hysteresis {trip_after_low -0.5e-3 trip_after_high 0.5e-3} {} $inputs]] \
+        [codes_of [converter hysteresis {} {} $inputs]]
+} -result {{10 127 11 128} {10 128 11 127} {10 128 11 128}}
+
+# The conversion before the first reported one converts the same input.
+test hysteresis-across-conversions {the first trial after start-up follows a low decision, each conversion's first trial the last of the one before} -body {
+    set inputs {0.6002 0.6002 0.6002}
+    list [codes_of [converter hysteresis {trip_after_low 0.5e-3 trip_after_high -0.5e-3} {} $inputs]] \
+        [codes_of [converter hysteresis {trip_after_low -0.5e-3 trip_after_high 0.5e-3} {} $inputs]]
+} -result {{127 128 127} {127 127 127}}
 
 # One sigma above the mid-scale edge, code 128 comes out in 84.1 % of conversions. Half or twice
 # the noise would give 97.7 % or 69.1 %.
@@ -323,7 +363,7 @@ test params-garbled-unit {} -body {
 } -returnCodes error -match glob -result {*line 4: garbled unit line*}
 
 test params-garbled-number {} -body {
-    simulate +model_params=[file join $cases model_params_garbled_number.txt] +inputs=[file join $cases model_inputs.txt]
+    simulate +model_params=[file join $cases model_params_garbled_trip.txt] +inputs=[file join $cases model_inputs.txt]
 } -returnCodes error -match glob -result {*line 2: garbled number: 1.0e-4x*}
 
 test params-unknown-key {} -body {
@@ -336,7 +376,7 @@ test params-commented {comments and blank lines are read past} -body {
     set channel [open $inputs w]
     puts $channel "[mid_code 128]\n\n[mid_code 3]"
     close $channel
-    simulate +model_params=[file join $cases model_params_commented.txt] +inputs=$inputs
+    simulate +model_params=[file join $cases model_params_all_keys.txt] +inputs=$inputs
     model::read_codes [file join $scratch direct_codes.txt] 2
 } -result {{128 0.601562500} {3 0.598437500}}
 
@@ -359,6 +399,40 @@ test run-bad-input {} -body {
 test run-bad-value {} -body {
     converter broken {offset 1e-3V} {} {0.5}
 } -returnCodes error -result {bad value for offset: 1e-3V}
+
+test params-order {references in order are written as given} -body {
+    file mkdir $scratch
+    set path [file join $scratch order_params.txt]
+    model::write_params $path {vrefl 0.4 vrefh 1.4} {}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "vrefl 0.40000000000000002\nvrefh 1.3999999999999999\n"
+
+test params-swapped {} -body {
+    model::write_params [file join $scratch swapped_params.txt] {vrefl 1.0 vrefh 0.2} {}
+} -returnCodes error -result {references out of order: vrefl 1.0 V is not below vrefh 0.2 V}
+
+test params-equal {} -body {
+    model::write_params [file join $scratch equal_params.txt] {vrefh 0.6 vrefl 0.6} {}
+} -returnCodes error -result {references out of order: vrefl 0.6 V is not below vrefh 0.6 V}
+
+test params-above-default {vrefl alone above the simulator's default vrefh} -body {
+    model::write_params [file join $scratch default_params.txt] {vrefl 1.2} {}
+} -returnCodes error -result {references out of order: vrefl 1.2 V is not below vrefh 1.0 V}
+
+test run-swapped {} -body {
+    converter broken {vrefl 1.0 vrefh 0.2} {} {0.5}
+} -returnCodes error -result {references out of order: vrefl 1.0 V is not below vrefh 0.2 V}
+
+test ramp-swapped {} -body {
+    model::ramp 1.0 0.2 4
+} -returnCodes error -result {references out of order: vrefl 1.0 V is not below vrefh 0.2 V}
+
+test sine-equal {} -body {
+    model::sine 0.6 0.6 4096 1021
+} -returnCodes error -result {references out of order: vrefl 0.6 V is not below vrefh 0.6 V}
 
 test run-no-binary {} -body {
     model::run [file join $scratch not_there] [file join $scratch broken] {} {} {0.5}
