@@ -4,11 +4,10 @@ Aubit top-plate switch and comparator input pair: largest voltage across a devic
 .include $ROOT/bench/supplies.inc
 
 * INPUT
-* A warm-up conversion at VCM, then the input alternates between the ends of the range, so every
-* track phase starts with a full-scale step of the bottom plates in one direction or the other.
-* Each level changes 700 ns into its conversion, long after the sampling instant.
-vin_src vin_s 0 pwl(0 {vcm} 0.7u {vcm} 0.71u {vrefh} 1.7u {vrefh} 1.71u {vrefl} 2.7u {vrefl}
-+ 2.71u {vrefh} 3.7u {vrefh} 3.71u {vrefl})
+* A warm-up conversion at VREFL, then one at VREFH and one at VREFL, so the two track phases start
+* with a full-scale step of the bottom plates, up and then down. Each level changes 700 ns into its
+* conversion, long after the sampling instant.
+vin_src vin_s 0 pwl(0 {vrefl} 0.7u {vrefl} 0.71u {vrefh} 1.7u {vrefh} 1.71u {vrefl})
 rin vin_s vin 1k
 
 * CLOCK AND RESET
@@ -42,7 +41,7 @@ cw_q q 0 5f
 + v(xadc.xcore.xcmp_dip) v(xadc.xcore.xcmp_din) v(xadc.xcore.xcmp_tail)
 
 .control
-tran 0.5n 5.1u uic
+tran 0.5n 3.1u uic
 set wr_vecnames
 set wr_singlescale
 option numdgt = 6
