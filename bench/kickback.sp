@@ -55,17 +55,41 @@ else
     echo "decision_diff_mv = $&decision_diff_mv"
 
     * RESET KICK
-    * When clk_cmp falls, the precharge throws the top plate once more. Its peak and its settling
-    * to 0.1 LSB are taken against the level 29 ns later, just before the trial's drivers change.
-    * They are datasheet figures, since the next trial's DAC step overlaps them in a conversion.
+    * When clk_cmp falls, the precharge throws the top plate once more. Deviations are taken against
+    * the level 29 ns later, just before the trial's drivers change. The top plate leaves evaluation
+    * with the common-mode droop still on it. Where the precharge throws it more than 0.1 LSB across
+    * its settled level, the kick is the largest deviation from that crossing on, so the droop is
+    * left out. Where the top plate only returns to its level, that return is the step. The settling
+    * time runs from the fall until the top plate stays within 0.1 LSB. These are datasheet figures,
+    * since the next trial's DAC step overlaps them in a conversion.
     let t_settled = t_low + 29n
     let t_reset = -1
     meas tran top_settled find v(xadc.top) at=$&t_settled
-    let reset_dev = abs(v(xadc.top) - top_settled)
-    meas tran reset_peak max reset_dev from=$&t_low to=$&t_settled
-    meas tran t_reset when reset_dev=0.3125m fall=last from=$&t_low to=$&t_settled
+    let reset_dev = v(xadc.top) - top_settled
+    let reset_size = abs(reset_dev)
+    meas tran reset_start find reset_dev at=$&t_low
+    let across = reset_dev
+    if reset_start > 0
+      let across = -reset_dev
+    end
+    meas tran reset_across max across from=$&t_low to=$&t_settled
+    let t_step = t_low
+    if abs(reset_start) > 0.3125m and reset_across > 0.3125m
+      meas tran t_step when across=0 rise=1 from=$&t_low to=$&t_settled
+    end
+    meas tran reset_peak max reset_size from=$&t_step to=$&t_settled
+    meas tran t_reset when reset_size=0.3125m fall=last from=$&t_low to=$&t_settled
     let reset_kick_mv = reset_peak*1e3
     echo "reset_kick_mv = $&reset_kick_mv"
+
+    * reset_diff_mv is the largest deviation of top minus hold from its own settled value after the
+    * fall. The common-mode droop cancels in the difference, so the whole window is taken.
+    meas tran diff_settled find diff at=$&t_settled
+    let reset_diff = abs(diff - diff_settled)
+    meas tran reset_diff_peak max reset_diff from=$&t_low to=$&t_settled
+    let reset_diff_mv = reset_diff_peak*1e3
+    echo "reset_diff_mv = $&reset_diff_mv"
+
     if t_reset > t_low
       let reset_settle_ns = (t_reset - t_low)*1e9
       echo "reset_settle_ns = $&reset_settle_ns"

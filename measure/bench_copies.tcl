@@ -66,30 +66,70 @@ proc bench::relative {directory} {
 
 # A configuration in directory that lists the cells and names each copied deck as its own bench
 proc bench::config {directory cells decks} {
-    set lines [list {include = ["signoff/sar_adc.limits.toml", "bench/tolerances.toml"]} {} {[library]} \
-        "cells = \[\"[join $cells {", "}]\"\]" {schematic = "spice/{cell}.spice"} {} \
-        {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+    set benches {}
     foreach deck $decks {
-        lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"[relative $directory]/$deck.sp\""
+        lappend benches $deck [file join $directory $deck.sp]
     }
-    set path [file join $directory case.toml]
+    return [cases_config [file join $directory case.toml] $cells $benches]
+}
+
+# A configuration at path that lists the cells (none for decks that bring all their circuits) and
+# names each deck after its bench, from a list of bench name and deck path
+proc bench::cases_config {path cells benches} {
+    if {[llength $cells] == 0} {
+        set list {cells = []}
+    } else {
+        set list "cells = \[\"[join $cells {", "}]\"\]"
+    }
+    set lines [list {include = ["signoff/sar_adc.limits.toml", "bench/tolerances.toml"]} {} {[library]} \
+        $list {schematic = "spice/{cell}.spice"} {} \
+        {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+    set posts [posts]
+    foreach {name deck} $benches {
+        lappend lines {} {[[bench]]} "name = \"$name\"" "deck = \"[relative [file dirname $deck]]/[file tail $deck]\""
+        if {[dict exists $posts [file tail $deck]]} {
+            lappend lines "post = \"[dict get $posts [file tail $deck]]\""
+        }
+    }
     write_text $path "[join $lines \n]\n"
     return $path
 }
 
-# Runs one bench from the project's root; a failed run is left for its missing figures to show.
-proc bench::simulate {config deck corners out {samples ""} {jobs 1}} {
+# The post script of each product deck in the sign-off configuration, by the deck's file name, so
+# a copy of a deck runs with the post that reads it there
+proc bench::posts {} {
     variable root
-    set command [list signoff sim [relative $config] $deck --corner [join $corners ,] -j $jobs \
+    set result [dict create]
+    set deck ""
+    foreach line [split [read_text [file join $root signoff sar_adc.toml]] \n] {
+        if {[regexp {^\[\[bench\]\]} $line]} {
+            set deck ""
+        } elseif {[regexp {^deck = "([^"]+)"} $line -> path]} {
+            set deck [file tail $path]
+        } elseif {[regexp {^post = "([^"]+)"} $line -> command] && $deck ne ""} {
+            dict set result $deck $command
+        }
+    }
+    return $result
+}
+
+# Runs one bench, or a list of them, from the project's root; a failed run is left for its missing
+# figures to show.
+proc bench::simulate {config benches corners out {samples ""} {jobs 1} {at ""}} {
+    variable root
+    set command [list signoff sim [relative $config] {*}$benches --corner [join $corners ,] -j $jobs \
         --out [relative $out]]
     if {$samples ne ""} {
         lappend command --samples $samples
+    }
+    if {$at ne ""} {
+        lappend command --at $at
     }
     set here [pwd]
     cd $root
     set failed [catch {exec {*}$command 2>@1} message]
     cd $here
     if {$failed} {
-        puts stderr "$deck in [relative $out]: signoff sim ended with an error ($message)"
+        puts stderr "[join $benches {, }] in [relative $out]: signoff sim ended with an error ($message)"
     }
 }

@@ -2,90 +2,42 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set root [file normalize [file join $here ..]]
-set work [file join $root build plot_benches_test]
-
-source [file join $root measure bench_copies.tcl]
-source [file join $root plots plot_data.tcl]
-namespace import bench::read_text bench::write_text
-
-proc replace_line {text pattern replacement source} {
-    set replacement [string map {& \\& \\ \\\\} $replacement]
-    if {[regsub -line $pattern $text $replacement text] != 1} {
-        error "$source: no single line matches $pattern"
-    }
-    return $text
-}
-
-# DECK COPIES
-# A case copies the plot deck, bench/trials.inc and spice/sar_core.spice into its own folder and
-# puts a stand-in in place of the comparator in the core's copy. Edits, a list of pattern and
-# replacement, change the deck's copy. It runs at typical without mismatch on the schematic, and
-# the measurement code under test is the deck's own .control block.
-proc run_case {name deck instance {extra ""} {edits {}} {at ""}} {
-    set directory [file join $::work $name]
-    file delete -force $directory
-    file mkdir $directory
-    set relative [bench::relative $directory]
-
-    set core [read_text [file join $::root spice sar_core.spice]]
-    set replacement $instance
-    if {$extra ne ""} {
-        append replacement \n $extra
-    }
-    set core [replace_line $core {^xcmp top hold clk q qb vdd vss strongarm[ \t]*$} $replacement \
-        spice/sar_core.spice]
-    write_text [file join $directory sar_core.spice] \
-        ".include \$ROOT/tests/cases/converter_standin.spice\n$core"
-
-    set trials [read_text [file join $::root bench trials.inc]]
-    set trials [replace_line $trials {^\.include \$ROOT/spice/sar_core\.spice[ \t]*$} \
-        ".include \$ROOT/$relative/sar_core.spice" bench/trials.inc]
-    write_text [file join $directory trials.inc] $trials
-
-    set text [read_text [file join $::root bench $deck.sp]]
-    set text [replace_line $text {^\.include \$ROOT/bench/trials\.inc[ \t]*$} \
-        ".include \$ROOT/$relative/trials.inc" bench/$deck.sp]
-    foreach {pattern replacement} $edits {
-        set text [replace_line $text $pattern $replacement bench/$deck.sp]
-    }
-    write_text [file join $directory $deck.sp] $text
-
-    set config [bench::config $directory {sample_switch cdac vcm_hold cm_switch strongarm ref_driver} [list $deck]]
-    set command [list signoff sim [bench::relative $config] $deck --corner tt_1p20V_27C \
-        --out $relative/out]
-    if {$at ne ""} {
-        lappend command --at $at
-    }
-    set previous [pwd]
-    cd $::root
-    if {[catch {exec {*}$command 2>@1} message]} {
-        puts stderr "$name: signoff sim ended with an error ($message)"
-    }
-    cd $previous
-    set runs [glob -nocomplain -directory [file join $directory out spec $deck] -type d *]
-    if {[llength $runs] != 1} {
-        return [file join $directory out missing]
-    }
-    return [lindex $runs 0]
-}
+set work [file join [file dirname $here] build plot_benches_test]
+source [file join $here standin_cases.tcl]
+source [file join $standin::root plots plot_data.tcl]
 
 proc figure {folder name} {
     return [bench::figure [file join $folder run.log] $name missing]
 }
 
-set standin {xcmp top hold clk q qb vdd vss converter_standin delay=4n}
-set swapped {xcmp hold top clk q qb vdd vss converter_standin delay=4n}
+# CASES
+# Each deck runs on the stand-in for sar_adc at typical without mismatch, and the decision sweep
+# whole at its part 0.
+set standin {xcmp top hold clk_cmp_a q qb vdd vss converter_standin delay=4n}
+set swapped {xcmp hold top clk_cmp_a q qb vdd vss converter_standin delay=4n}
+
+file delete -force $work
+file mkdir $work
+set cases {}
+lappend cases [standin::converter_case $work evaluation_known evaluation $standin \
+    {xinject top clk_cmp_a vss converter_injector}]
+lappend cases [standin::converter_case $work evaluation_swapped evaluation $swapped]
+standin::run $work $cases "" evaluation
+set cases {}
+lappend cases [standin::converter_case $work sweep_known decision_sweep $standin]
+lappend cases [standin::converter_case $work sweep_swapped decision_sweep $swapped]
+standin::run $work $cases part=0 sweep
+
+set evaluation [standin::run_folder $work evaluation_known]
+set evaluation_swapped [standin::run_folder $work evaluation_swapped]
+set sweep [standin::run_folder $work sweep_known]
+set sweep_swapped [standin::run_folder $work sweep_swapped]
 
 # EVALUATION
 # The injector puts 20 fF times the 1.2 V clock swing onto the top plate, as in the kickback
 # bench's own test.
-if {![regexp {cap_cmim w=([0-9.]+)u} [read_text [file join $root spice cdac.spice]] -> side]} {
-    error "spice/cdac.spice: no unit found"
-}
-set top_capacitance [expr {256 * (1.5 * $side * $side + 0.16 * $side) * 1e-15}]
-set expected_mv [expr {1e3 * 1.2 * 20e-15 / ($top_capacitance + 20e-15)}]
-set evaluation [run_case evaluation_known evaluation $standin {xinject top clk vss converter_injector}]
+set plate [standin::plate_capacitance]
+set expected_mv [expr {1e3 * 1.2 * 20e-15 / ($plate + 20e-15)}]
 
 proc window {folder} {
     set path [file join $folder evaluation.dat]
@@ -93,7 +45,7 @@ proc window {folder} {
         return {}
     }
     set rows {}
-    foreach line [lrange [split [string trim [read_text $path]] \n] 1 end] {
+    foreach line [lrange [split [string trim [bench::read_text $path]] \n] 1 end] {
         lappend rows [regexp -all -inline {\S+} $line]
     }
     return $rows
@@ -133,18 +85,13 @@ test evaluation-known-charge {the written top plate carries the injected kick ag
           && $input ne "missing" && abs($start - $input) < 0.01}
 } -result 1
 
-set evaluation_swapped [run_case evaluation_swapped evaluation $swapped]
-
 test evaluation-swapped {a comparator of the wrong sign writes no waveforms} -body {
     list [file exists [file join $evaluation_swapped evaluation.dat]] [figure $evaluation_swapped peak_mv]
 } -result {0 missing}
 
 # DECISION SWEEP
-# The copies stop after trial 8 to save time, so they hold the 1.5 mV pair and the first
-# magnitude of part 0 (0.2 mV) with its presets.
-set short [list {^  tran 0\.5n 19\.56u[ \t]*$} {  tran 0.5n 7.56u} {^  while trial le 20[ \t]*$} {  while trial le 8}]
-set sweep [run_case sweep_known decision_sweep $standin "" $short part=0]
-
+# Part 0 holds the 1.5 mV pair and the magnitudes 0.2, 0.97, 4.69 and 22.72 mV, each with its
+# presets, and every input arrives on its target.
 test sweep-known {timed trials read the stand-in's 4 ns, and each input arrives on its target} -body {
     set result {}
     foreach record [plotdata::read_sweep [file join $sweep run.log]] {
@@ -155,9 +102,9 @@ test sweep-known {timed trials read the stand-in's 4 ns, and each input arrives 
         }
     }
     set result
-} -result {3 timed 1.50 4 timed -1.50 5 held -10.00 6 timed 0.20 7 held 10.00 8 timed -0.20}
-
-set sweep_swapped [run_case sweep_swapped decision_sweep $swapped "" $short part=0]
+} -result [list 3 timed 1.50 4 timed -1.50 5 held -10.00 6 timed 0.20 7 held 10.00 8 timed -0.20 \
+    9 held -10.00 10 timed 0.97 11 held 10.00 12 timed -0.97 13 held -10.00 14 timed 4.69 \
+    15 held 10.00 16 timed -4.69 17 held -10.00 18 timed 22.72 19 held 10.00 20 timed -22.72]
 
 test sweep-swapped {a comparator of the wrong sign gives wrong answers and no table} -body {
     set statuses {}
