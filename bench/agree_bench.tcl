@@ -10,7 +10,6 @@ source [file join $here .. measure model.tcl]
 source [file join $here .. measure adc_measure.tcl]
 
 set conversions 8
-set search_steps 4
 
 proc fail {message} {
     puts stderr "agree bench: $message"
@@ -24,7 +23,7 @@ if {[catch {
     set job [corner::start adc [corner::deck_body bench/adc.sp]]
 
     # MODEL PARAMETERS
-    set params [corner::parameters $search_steps]
+    set params [corner::parameters]
     corner::finish $job
     set record [adc::read_log [file join $env(SIGNOFF_DIR) adc.log]]
     lassign [adc::compare $record $conversions] rows

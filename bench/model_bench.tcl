@@ -11,7 +11,6 @@ set draws 100
 set per_code 128
 set sine_count 4096
 set sine_cycles 127
-set search_steps 4
 
 # The kit's cmim mismatch is 1 % um in area: a unit of area A um2 has a sigma of 1 % / sqrt(A).
 # SG13G2 ngspice models, capacitor corners, section cap_typ_mismatch (cap_carea_mm).
@@ -24,7 +23,7 @@ proc fail {message} {
 
 if {[catch {
     set binary [corner::model_simulator]
-    set params [corner::parameters $search_steps]
+    set params [corner::parameters]
 } message]} {
     fail $message
 }

@@ -37,13 +37,16 @@ xadc vin vcm vrefh vrefl clk_cmp sample sample_top
 cw_q q 0 5f
 
 * SEARCH
-* bench/trip_search.sv in d_cosim, built by make: nine searched levels, each after a low decision,
-* with an evaluation forced low at the lowest level after every high one.
-asearch_in [clk_cmp q] [clk_cmp_d q_d] search_in
+* bench/trip_search.sv in d_cosim, built by make: nine searched levels after a low decision, and
+* with both set nine more after a high one, each search with its own forced evaluations.
+.param both = 0
+vboth both 0 {both*vdd}
+asearch_in [clk_cmp q both] [clk_cmp_d q_d both_d] search_in
 .model search_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-asearch [clk_cmp_d q_d] [done_d l8_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d] null trip_search
+asearch [clk_cmp_d q_d both_d] [done_d p1_d p0_d l8_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d] null trip_search
 .model trip_search d_cosim simulation="$ROOT/build/trip_search_cosim.so" delay=100p
-asearch_out [done_d l8_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d] [done l8 l7 l6 l5 l4 l3 l2 l1 l0] search_out
+asearch_out [done_d p1_d p0_d l8_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d]
++ [done p1 p0 l8 l7 l6 l5 l4 l3 l2 l1 l0] search_out
 .model search_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p
 bvrefl vrefl_s 0 v={vrefl - span} + {2*span/512}*(256*v(l8) + 128*v(l7) + 64*v(l6) + 32*v(l5)
 + + 16*v(l4) + 8*v(l3) + 4*v(l2) + 2*v(l1) + v(l0))
@@ -51,106 +54,47 @@ bvrefl vrefl_s 0 v={vrefl - span} + {2*span/512}*(256*v(l8) + 128*v(l7) + 64*v(l
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/spice/sar_core.spice
 .options method=gear reltol=1e-4
-.save v(xadc.top) v(xadc.hold) v(q) v(dvdd) v(vrefl) v(done)
+.save v(xadc.top) v(xadc.hold) v(q) v(dvdd) v(vrefl) v(done) v(p1) v(p0)
 
 .control
-* The search ends after at most eighteen evaluations, and the run with it.
+* The search ends after at most 36 evaluations, and the run with it.
 stop when v(done) > 0.75
-tran 0.5n 1.7u
+tran 0.5n 2.8u
 let t_stop = time[length(time) - 1]
 let evaluations = floor((t_stop - 500e-9)/62.5e-9) + 1
 let half = v(dvdd)[0]/2
-if v(done)[length(time) - 1] < half
-  echo "offset: the search did not end within the run"
-else
-  let input = v(xadc.top) - v(xadc.hold)
+let diff = v(xadc.top) - v(xadc.hold)
 
-  * DECISIONS
-  * Top minus hold and VREFL 0.3 ns before each clock edge, and q near the end of the evaluation.
-  * The searched levels that bracket the flip are the highest one decided low and the lowest one
-  * decided high.
-  set ok = 1
-  let below = -1
-  let above = 1
-  let seen_low = 0
-  let seen_high = 0
-  let searched = 0
-  let forced = 1
-  let low_level = 0
-  let low_input = 0
-  let mid_level = 0
-  let mid_input = 0
-  let k = 0
-  while k < evaluations
-    let t_before = 500e-9 + 62.5e-9*k - 0.3e-9
-    let t_late = 500e-9 + 62.5e-9*k + 28e-9
-    meas tran trial_input find input at=$&t_before
-    meas tran trial_level find v(vrefl) at=$&t_before
-    meas tran trial_q find v(q) at=$&t_late
-    echo "evaluation $&k forced $&forced input $&trial_input level $&trial_level q $&trial_q"
-    if abs(trial_q - half) < 0.3*half
-      echo "offset: q undecided in evaluation $&k"
-      set ok = 0
-    end
-    if forced > 0
-      if trial_q > half
-        echo "offset: a forced low decided high in evaluation $&k, offset outside the search"
-        set ok = 0
-      end
-      if k = 0
-        let low_level = trial_level
-        let low_input = trial_input
-      end
-      let forced = 0
-    else
-      if searched = 0
-        let mid_level = trial_level
-        let mid_input = trial_input
-      end
-      let searched = searched + 1
-      if trial_q > half
-        if seen_high = 0 or trial_input < above
-          let above = trial_input
-        end
-        let seen_high = 1
-        let forced = 1
-      else
-        if seen_low = 0 or trial_input > below
-          let below = trial_input
-        end
-        let seen_low = 1
-      end
-    end
-    let k = k + 1
+* EVALUATIONS
+* The phase (0 forced low, 1 after low, 2 forced high, 3 after high), top minus hold and VREFL
+* 0.3 ns before each clock edge, and q near the end of the evaluation. Where q changed, the change
+* of top minus hold up to the instant q crosses mid-rail is the decision-instant kick.
+* bench/offset_post.tcl reads the lines.
+let k = 0
+let q_last = -1
+while k < evaluations
+  let t_clock = 500e-9 + 62.5e-9*k
+  let t_before = t_clock - 0.3e-9
+  let t_late = t_clock + 28e-9
+  meas tran e_p1 find v(p1) at=$&t_before
+  meas tran e_p0 find v(p0) at=$&t_before
+  meas tran e_input find diff at=$&t_before
+  meas tran e_level find v(vrefl) at=$&t_before
+  meas tran e_q find v(q) at=$&t_late
+  meas tran q_start find v(q) at=$&t_before
+  let phase = floor(2*e_p1 + e_p0 + 0.5)
+  set kick = "none"
+  let flipped = abs((q_start gt half) - (e_q gt half))
+  if abs(q_start - half) gt 0.3*half and abs(e_q - half) gt 0.3*half and flipped gt 0
+    meas tran t_decided when v(q)=$&half cross=1 from=$&t_clock to=$&t_late
+    meas tran e_decided find diff at=$&t_decided
+    let kick_volts = e_decided - e_input
+    set kick = "$&kick_volts"
   end
-
-  if searched < 9
-    echo "offset: only $&searched searched levels in the run"
-    set ok = 0
-  end
-  if seen_low = 0 or seen_high = 0
-    echo "offset: every searched level decided the same way, offset outside the search"
-    set ok = 0
-  end
-  if $ok > 0 and below >= above
-    echo "offset: a level decided low lies above one decided high"
-    set ok = 0
-  end
-  * The first forced low and the first searched level lie half the span apart.
-  let slope = (mid_input - low_input)/(mid_level - low_level)
-  if slope < 0.3 or slope > 0.7
-    echo "offset: slope $&slope from VREFL to the comparator is outside 0.3 to 0.7"
-    set ok = 0
-  end
-
-  if $ok > 0
-    let offset_mv = 500*(below + above)
-    let resolution_mv = 1000*(above - below)
-    echo "resolution_mv = $&resolution_mv"
-    echo "offset_mv = $&offset_mv"
-  else
-    echo "offset: offset_mv not printed"
-  end
+  echo "evaluation $&k phase $&phase input $&e_input level $&e_level q $&e_q kick $kick"
+  let k = k + 1
 end
+echo "threshold $&half"
+echo "stopped $&t_stop"
 .endc
 .end

@@ -7,6 +7,7 @@ namespace eval corner {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable groups {b0 0 b1 1 b2 2 b3 3 b4 4 b5 5 b6 6 b7 7 bd 8}
 }
+source [file join [file dirname [info script]] trip_search.tcl]
 
 # SPICE NUMBERS
 proc corner::value {text} {
@@ -219,213 +220,34 @@ proc corner::unit_capacitance {width length} {
     return $farads
 }
 
-# COMPARATOR TRIALS
-# Four MSB trials a run on the whole analog side, at source levels below the trial level by each of
-# steps (volts), so a positive step puts the top plate above hold. Returns one dict a trial: diff
-# (top minus hold before the clock), high (the decision), flipped (q changed) and kick (the
-# change of top minus hold from before the clock to the instant q and qb are complementary).
-proc corner::trials {name steps} {
-    if {[llength $steps] != 4} {
-        error "four trial steps expected"
-    }
-    lassign $steps s1 s2 s3 s4
-    set levels [lmap step $steps {format "{mid - %.9g}" $step}]
-    set pwl "pwl(0 [lindex $levels 0] 0.71u [lindex $levels 0] 0.72u [lindex $levels 1] 1.71u [lindex $levels 1]\n+ 1.72u [lindex $levels 2] 2.71u [lindex $levels 2] 2.72u [lindex $levels 3])"
-    set body [join [list \
-        ".param mid = {(vrefl + vrefh)/2}" \
-        "vin_src vin_s 0 $pwl" \
-        [bench_text bench/trials.inc] \
-        ".save v(xadc.top) v(xadc.hold) v(xadc.clk_cmp_a) v(q) v(xadc.qb) v(dvdd)" \
-        ".control" \
-        "tran 0.5n 3.56u" \
-        "let half = v(dvdd)\[0\]/2" \
-        "let diff = v(xadc.top) - v(xadc.hold)" \
-        "foreach trial 1 2 3 4" \
-        "  let t_clk = -1" \
-        "  let t_low = -1" \
-        "  meas tran t_clk when v(xadc.clk_cmp_a)=\$&half rise=\$trial" \
-        "  meas tran t_low when v(xadc.clk_cmp_a)=\$&half fall=\$trial" \
-        "  if t_clk > 0 and t_low > t_clk" \
-        "    let t_start = t_clk - 0.3n" \
-        "    meas tran diff_before find diff at=\$&t_start" \
-        "    meas tran q_before find v(q) at=\$&t_start" \
-        "    meas tran q_end find v(q) at=\$&t_low" \
-        "    meas tran qb_end find v(xadc.qb) at=\$&t_low" \
-        "    let t_q = -1" \
-        "    let t_qb = -1" \
-        "    meas tran t_q when v(q)=\$&half cross=1 from=\$&t_clk to=\$&t_low" \
-        "    meas tran t_qb when v(xadc.qb)=\$&half cross=1 from=\$&t_clk to=\$&t_low" \
-        "    let diff_decided = diff_before" \
-        "    let t_decided = max(t_q, t_qb)" \
-        "    if t_q > t_clk and t_qb > t_clk" \
-        "      meas tran diff_decided find diff at=\$&t_decided" \
-        "    end" \
-        "    echo \"trial \$trial diff \$&diff_before q_before \$&q_before q \$&q_end qb \$&qb_end decided \$&t_decided clock \$&t_clk diff_decided \$&diff_decided\"" \
-        "  end" \
-        "end" \
-        "echo \"threshold \$&half\"" \
-        "echo run_complete" \
-        ".endc" ".end"] \n]
-    return [read_trials [simulate $name $body]]
-}
-
-# Reads the four trial lines of a log. Outputs between the logic levels fail the read.
-proc corner::read_trials {log} {
-    if {![regexp -line {^threshold (\S+)\s*$} $log -> half] || ![string is double -strict $half]} {
-        error "no threshold line in the trial log"
-    }
-    set trials {}
-    foreach line [regexp -all -inline -line {^trial .*$} $log] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 16} {
-            error "garbled trial line: $line"
-        }
-        set keys [lmap {key value} [lrange $words 2 end] {set key}]
-        if {[lindex $words 0] ne "trial" || $keys ne {diff q_before q qb decided clock diff_decided}} {
-            error "garbled trial line: $line"
-        }
-        set values [dict create]
-        foreach {key value} [lrange $words 2 end] {
-            if {![string is double -strict $value]} {
-                error "not a number in: $line"
-            }
-            dict set values $key $value
-        }
-        foreach key {q qb} {
-            set level [dict get $values $key]
-            if {abs($level - $half) < 0.3 * $half} {
-                error "output $key undecided at $level V in: $line"
-            }
-        }
-        set high [expr {[dict get $values q] > $half}]
-        if {$high == ([dict get $values qb] > $half)} {
-            error "q and qb equal at the end of the evaluation in: $line"
-        }
-        set flipped [expr {$high != ([dict get $values q_before] > $half)}]
-        if {$flipped && [dict get $values decided] <= [dict get $values clock]} {
-            error "q changed but no decision instant was found in: $line"
-        }
-        lappend trials [dict create diff [dict get $values diff] high $high flipped $flipped \
-            kick [expr {[dict get $values diff_decided] - [dict get $values diff]}]]
-    }
-    if {[llength $trials] != 4} {
-        error "expected four trials, read [llength $trials]"
-    }
-    return $trials
-}
-
 # TRIP POINTS AND KICKS
-# The comparator trips at one top-minus-hold level after a low decision and at another after a high
-# one, because the SR latch holds the last decision and q can only move away from it, which sets
-# the kick at the decision. The first trial of a run is also its warm-up, which leaves the top plate several millivolts low, so
-# it is always a low one and is not used as a level. A first run brackets both trip points at half
-# an LSB: below it after a low decision, above it after a low decision, below it after a high
-# decision. Each later run takes one step of both searches, the level searched after a low decision
-# second, then half an LSB, which must decide high, and the level searched after a high decision
-# last. Trip points come from a line fitted to every trial's level and step, and each kick is the
-# mean over the trials where q rose or fell. The runner is called with a run name and four steps,
-# and returns four trials as corner::trials does.
-proc corner::comparator {lsb steps {runner corner::trials}} {
-    set half [expr {$lsb / 2.0}]
-    set points {}
-    set kicks {rising {} falling {}}
-
-    # BRACKET
-    set levels [list [expr {-$lsb}] [expr {-$half}] $half [expr {-$half}]]
-    set ends [{*}$runner ends $levels]
-    set previous {"" " after a low decision" " after a low decision" " after a high decision"}
-    foreach trial $ends step $levels expected {0 0 1 0} after $previous {
-        if {[dict get $trial high] != $expected} {
-            error "at [format %.3f [expr {$step * 1e3}]] mV$after the comparator decided [dict get $trial high], not $expected: the trip point lies outside half an LSB"
-        }
+# The offset bench's search on the whole analog side with both searches on: the comparator trips at
+# one top-minus-hold level after a low decision and at another after a high one, because the SR
+# latch holds the last decision. The decision-instant kick is the mean over the searched levels
+# where q rose, and where it fell.
+proc corner::comparator {} {
+    set body [deck_body bench/offset.sp]
+    if {[regsub -line {^\.param both = 0$} $body {.param both = 1} body] != 1} {
+        error "bench/offset.sp: no line .param both = 0"
     }
-    comparator_trials $ends $levels points kicks
-    set after_low [list [expr {-$half}] $half]
-    set after_high [list [expr {-$half}] $half]
-
-    # SEARCH
-    # Half an LSB after a high decision is tried only when the second trial goes high. Should none
-    # have done so by the last run, that run puts half an LSB in place of its search level after a
-    # low decision, which closes the other bracket at the cost of one step of this one.
-    set closed 0
-    for {set index 1} {$index <= $steps} {incr index} {
-        set low_level [expr {[tcl::mathop::+ {*}$after_low] / 2.0}]
-        set high_level [expr {[tcl::mathop::+ {*}$after_high] / 2.0}]
-        set forced [expr {$index == $steps && !$closed}]
-        if {$forced} {
-            set low_level $half
-        }
-        set levels [list [expr {-$lsb}] $low_level $half $high_level]
-        set run [{*}$runner search_$index $levels]
-        lassign $run warmup first reference second
-        if {[dict get $warmup high] || ($forced && ![dict get $first high])} {
-            error "a reference trial of search run $index decided the wrong way"
-        }
-        if {![dict get $reference high]} {
-            error "at half an LSB after a [expr {[dict get $first high] ? {high} : {low}}] decision search run $index decided low: the trip point lies outside half an LSB"
-        }
-        comparator_trials $run $levels points kicks
-
-        # a high decision brings the upper end down, a low one the lower end up
-        if {!$forced} {
-            lset after_low [dict get $first high] $low_level
-        }
-        lset after_high [dict get $second high] $high_level
-        set closed [expr {$closed || [dict get $first high] || [dict get $second high]}]
-    }
-    if {!$closed} {
-        error "no trial after a high decision went high at half an LSB or below, so that trip point is not bracketed"
-    }
-
-    # FIGURES
-    lassign [fit $points] gain intercept
-    set result [dict create gain $gain]
-    foreach {name bracket} [list after_low $after_low after_high $after_high] {
-        dict set result trip_$name [expr {$intercept + $gain * [tcl::mathop::+ {*}$bracket] / 2.0}]
-    }
-    dict set result resolution [expr {$gain * max([lindex $after_low 1] - [lindex $after_low 0],
-        [lindex $after_high 1] - [lindex $after_high 0])}]
-    dict for {sign values} $kicks {
-        if {[llength $values] == 0} {
-            error "no trial where q went [string map {rising up falling down} $sign]"
-        }
-        dict set result kick_$sign [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-    }
-    return $result
+    return [comparator_figures [simulate search $body]]
 }
 
-# Adds a run's trials after its warm-up to the fit's points, and the kick of every trial where q
-# changed to the kicks of its sign.
-proc corner::comparator_trials {trials levels points_name kicks_name} {
-    upvar 1 $points_name points $kicks_name kicks
-    foreach trial [lrange $trials 1 end] step [lrange $levels 1 end] {
-        lappend points [list $step [dict get $trial diff]]
-        if {[dict get $trial flipped]} {
-            dict lappend kicks [expr {[dict get $trial high] ? "rising" : "falling"}] [dict get $trial kick]
+# The model's comparator figures from a search log with both searches
+proc corner::comparator_figures {log} {
+    set record [search::read_log $log]
+    set slope [search::check $record]
+    set low [search::trip $record after_low]
+    set high [search::trip $record after_high]
+    set kicks [search::kicks $record]
+    foreach sign {rising falling} {
+        if {[dict get $kicks $sign] eq ""} {
+            error "no searched level where q was $sign"
         }
     }
-}
-
-# Least-squares line through {x y} points; returns gain and intercept.
-proc corner::fit {points} {
-    set count [llength $points]
-    if {$count < 2} {
-        error "a line needs two points"
-    }
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach point $points {
-        lassign $point x y
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set spread [expr {$count * $sxx - $sx * $sx}]
-    if {$spread <= 0} {
-        error "a line needs two different levels"
-    }
-    set gain [expr {($count * $sxy - $sx * $sy) / $spread}]
-    return [list $gain [expr {($sy - $gain * $sx) / $count}]]
+    return [dict create trip_after_low [dict get $low trip] trip_after_high [dict get $high trip] \
+        resolution [expr {max([dict get $low resolution], [dict get $high resolution])}] \
+        kick_rising [dict get $kicks rising] kick_falling [dict get $kicks falling] gain $slope]
 }
 
 # NOISE ESTIMATE
@@ -449,7 +271,7 @@ proc corner::noise {} {
 # Everything the model takes at this corner. units is one {group farads} a drawn unit, with sigmas
 # its relative mismatch, matching the kit's area coefficient; fixed is the extracted wiring to each
 # group, which carries no mismatch.
-proc corner::parameters {steps {matching 0.01}} {
+proc corner::parameters {{matching 0.01}} {
     global env
     foreach key {SIGNOFF_NETLIST SIGNOFF_VREFL SIGNOFF_VREFH SIGNOFF_VCM} {
         if {![info exists env($key)]} {
@@ -476,8 +298,7 @@ proc corner::parameters {steps {matching 0.01}} {
     }
     set fixed [lmap {group farads} [dict get $array coupling] {list $group $farads}]
 
-    set lsb [expr {($vrefh - $vrefl) / 256.0}]
-    set comparator [comparator $lsb $steps]
+    set comparator [comparator]
     set noise [noise]
     set scalars [dict create vrefh $vrefh vrefl $vrefl vcm $env(SIGNOFF_VCM) \
         parasitic [dict get $array parasitic] trip_after_low [dict get $comparator trip_after_low] \
