@@ -34,10 +34,10 @@ cw_q q 0 5f
 
 .options method=gear reltol=1e-4
 .save v(vin) v(vin_s) v(vrefh_s) v(vrefl_s) v(dvdd) v(valid_a) v(code7_a) v(code6_a) v(code5_a) v(code4_a)
-+ v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(xadc.sample_top_a) v(xadc.sample_7) v(xadc.top) v(xadc.hold)
++ v(code3_a) v(code2_a) v(code1_a) v(code0_a) v(xadc.sample_top_a) v(xadc.sample_7)
 + v(xadc.pg7) v(xadc.pg6) v(xadc.pg5) v(xadc.pg4) v(xadc.pg3) v(xadc.pg2) v(xadc.pg1) v(xadc.pg0)
 + v(xadc.ng7) v(xadc.ng6) v(xadc.ng5) v(xadc.ng4) v(xadc.ng3) v(xadc.ng2) v(xadc.ng1) v(xadc.ng0) v(xadc.ngd)
-+ i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(q) v(vdd) v(vcm_s)
++ i(vdd) i(vrefh_src) i(vrefl_src) i(vcm_src) v(vdd) v(vcm_s)
 
 .control
 * The logic's outputs are all low at time zero, which leaves the top plate and hold floating, so

@@ -36,10 +36,12 @@ set sigmas [dict get $params sigmas]
 set fixed [dict get $params fixed]
 set vrefl [dict get $params scalars vrefl]
 set vrefh [dict get $params scalars vrefh]
-set folder [file join $env(SIGNOFF_DIR) draws]
-file mkdir $folder
 set ramp [model::ramp $vrefl $vrefh $per_code]
 set sine [model::sine $vrefl $vrefh $sine_count $sine_cycles]
+
+# Two draws at a time, each with its ramp and its sine in folders of their own, so four simulators
+# run side by side.
+set side_by_side 2
 
 set worst_dnl -1
 set worst_missing -1
@@ -47,30 +49,37 @@ set worst_inl -1
 set worst_sndr ""
 set worst_draw ""
 if {[catch {
-    for {set draw 1} {$draw <= $draws} {incr draw} {
-        set drawn [concat [model::draw_units $units $sigmas $draw] $fixed]
-        set scalars [dict replace [dict get $params scalars] seed $draw]
+    for {set first 1} {$first <= $draws} {incr first $side_by_side} {
+        set jobs {}
+        for {set draw $first} {$draw < $first + $side_by_side && $draw <= $draws} {incr draw} {
+            set drawn [concat [model::draw_units $units $sigmas $draw] $fixed]
+            set scalars [dict replace [dict get $params scalars] seed $draw]
+            set folder [file join $env(SIGNOFF_DIR) draws [expr {$draw - $first}]]
+            lappend jobs $draw [model::start $binary [file join $folder ramp] $scalars $drawn $ramp] \
+                [model::start $binary [file join $folder sine] $scalars $drawn $sine]
+        }
+        foreach {draw ramp_job sine_job} $jobs {
+            set codes [lmap pair [model::finish $ramp_job] {lindex $pair 0}]
+            set linearity [model::linearity $codes $per_code]
+            set codes [lmap pair [model::finish $sine_job] {lindex $pair 0}]
+            set sndr [model::sndr $codes $sine_cycles]
 
-        set codes [lmap pair [model::run $binary $folder $scalars $drawn $ramp] {lindex $pair 0}]
-        set linearity [model::linearity $codes $per_code]
-        set codes [lmap pair [model::run $binary $folder $scalars $drawn $sine] {lindex $pair 0}]
-        set sndr [model::sndr $codes $sine_cycles]
-
-        set dnl [dict get $linearity worst_dnl]
-        set missing [llength [dict get $linearity missing]]
-        if {$dnl > $worst_dnl} {
-            set worst_dnl $dnl
-            set worst_draw $draw
-            set worst_linearity $linearity
-        }
-        if {[dict get $linearity worst_inl] > $worst_inl} {
-            set worst_inl [dict get $linearity worst_inl]
-        }
-        if {$missing > $worst_missing} {
-            set worst_missing $missing
-        }
-        if {$worst_sndr eq "" || $sndr < $worst_sndr} {
-            set worst_sndr $sndr
+            set dnl [dict get $linearity worst_dnl]
+            set missing [llength [dict get $linearity missing]]
+            if {$dnl > $worst_dnl} {
+                set worst_dnl $dnl
+                set worst_draw $draw
+                set worst_linearity $linearity
+            }
+            if {[dict get $linearity worst_inl] > $worst_inl} {
+                set worst_inl [dict get $linearity worst_inl]
+            }
+            if {$missing > $worst_missing} {
+                set worst_missing $missing
+            }
+            if {$worst_sndr eq "" || $sndr < $worst_sndr} {
+                set worst_sndr $sndr
+            }
         }
     }
 } message]} {

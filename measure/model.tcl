@@ -90,6 +90,12 @@ proc model::read_codes {path count} {
 # Runs the converter over the inputs and returns one {code top} pair an input. With no parameters
 # and no units the model runs with its ideal default.
 proc model::run {binary folder params units inputs} {
+    return [finish [start $binary $folder $params $units $inputs]]
+}
+
+# start writes a run's files into its own folder and starts the simulator in the background;
+# finish waits for it and reads its codes, so runs in different folders can go side by side.
+proc model::start {binary folder params units inputs} {
     if {![file executable $binary]} {
         error "no model simulator at $binary"
     }
@@ -116,14 +122,19 @@ proc model::run {binary folder params units inputs} {
         model::write_params $params_path $params $units
         lappend arguments +model_params=$params_path
     }
+    set channel [open |[list $binary {*}$arguments > $log_path 2>@1] w]
+    return [list $channel $codes_path $log_path [llength $inputs]]
+}
 
-    if {[catch {exec $binary {*}$arguments >& $log_path}]} {
+proc model::finish {job} {
+    lassign $job channel codes_path log_path count
+    if {[catch {close $channel}]} {
         set channel [open $log_path r]
         set log [string trim [read $channel]]
         close $channel
         error "model simulator failed: $log"
     }
-    return [model::read_codes $codes_path [llength $inputs]]
+    return [model::read_codes $codes_path $count]
 }
 
 # MISMATCH DRAWS
