@@ -173,6 +173,23 @@ Model bench
   undecided, and the code reader refused the log. The writer now writes out each included
   project file, with the path in place, before the run.
 
+Offset and trip-point search
+----------------------------
+
+- The first search deck stopped its transient before the first clock edge. ``stop when v(done)
+  > 0.5`` was met at the operating point, where the dac_bridge puts its default undefined level
+  of 0.5 V on every output before the logic has run, and ngspice also reported "too many
+  iterations without convergence" there. The bridge now sets ``out_undef=0`` and the stop waits
+  for 0.75 V.
+- The first kick measurement of the search deck wrote a file named ``half)`` into the run folder
+  and printed nothing after it. In a ``let`` line of a .control block ngspice takes ``>`` as an
+  output redirection, so ``(q_start > half)`` sent the result to a file. The comparisons in
+  ``let`` lines use ``gt``.
+- A forced evaluation placed a margin of 1 mV beyond the search's bracket in place of the lowest
+  level, to cut the swing of VREFL from 16 mV to about 1 mV. Two samples at tt took 116 s of CPU
+  against 104 s with the full swing and gave the same offsets within 0.001 mV, so the cost of an
+  evaluation is the comparator's own switching, and the simpler controller was kept.
+
 Sign-off runs
 -------------
 

@@ -108,10 +108,14 @@ proc prepare {name side wpair nf wtail} {
     set lines [list {include = ["signoff/sar_adc.limits.toml", "bench/tolerances.toml"]} {} {[library]} \
         "cells = \[\"[join $leaves {", "}]\"\]" "schematic = \"$relative/{cell}.spice\"" {} \
         {[[cell]]} {name = "sg13g2_buf_1"} {schematic = ""}]
+    set posts [bench::posts]
     foreach deck {kickback decision offset adc} {
         lappend lines {} {[[bench]]} "name = \"$deck\"" "deck = \"$relative/$deck.sp\""
+        if {[dict exists $posts $deck.sp]} {
+            lappend lines "post = \"[dict get $posts $deck.sp]\""
+        }
         if {$deck eq "adc"} {
-            lappend lines {post = "tclsh bench/adc_post.tcl"} {minutes = 40}
+            lappend lines {minutes = 40}
         }
     }
     set config [file join $directory case.toml]
@@ -145,7 +149,7 @@ foreach point $points {
     }
     set offsets {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set value [bench::figure [file join $directory offset spec offset tt_1p20V_27C_sample_$sample run.log] offset_mv]
+        set value [bench::figure [file join $directory offset spec offset tt_1p20V_27C_sample_$sample post.log] offset_mv]
         if {$value ne ""} {
             lappend offsets $value
         }
