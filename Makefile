@@ -2,6 +2,7 @@ BUILD := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(BUILD)/sar_ctrl_cosim.so
 CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+SEARCH_LIB := $(BUILD)/trip_search_cosim.so
 PYTHON_EXE ?= python3
 
 .PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-tcl check-rules synth-ctrl model clean
@@ -9,11 +10,20 @@ PYTHON_EXE ?= python3
 all: cosim cdac pex model
 
 ADC_RUN := $(BUILD)/signoff/sar_adc.sim.adc/spec/adc/tt_1p20V_27C
+CORNER ?= tt_1p20V_27C
+CONVERT_OUT ?= $(BUILD)/signoff/sim.sim.convert
 
-# The whole converter at typical, with its code table.
+# The whole converter at typical, with its code table. With VIN (volts) and optionally CORNER, one
+# conversion of that input beside its ideal code, after the input and corner are checked.
 sim: cosim
+ifeq ($(strip $(VIN)),)
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20V_27C
 	@cat $(ADC_RUN)/post.log
+else
+	@tclsh bench/convert_post.tcl check '$(strip $(VIN))' '$(CORNER)'
+	signoff sim bench/sim.toml convert --corner $(CORNER) --at vin=$(strip $(VIN)) --out $(CONVERT_OUT)
+	@cat $(CONVERT_OUT)/spec/convert/$(CORNER)_vin_*/post.log
+endif
 
 test: all check-tcl check-rules check-ctrl
 	$(PYTHON_EXE) layout/layout_rules.py $(GDS) sar_core
@@ -39,7 +49,7 @@ offset-split: all
 loads: all
 	tclsh studies/wire_loads.tcl
 
-check-tcl: model
+check-tcl: model cosim
 	tclsh tests/all.tcl
 
 check-rules:
@@ -85,20 +95,27 @@ $(CORE_PEX): $(GDS) layout/extract.toml layout/add_wells.tcl
 doc/sar_core.png: $(GDS) layout/render.py
 	$(PYTHON_EXE) layout/render.py $(GDS) $@ 1100 1060
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(SEARCH_LIB)
 
 # vlnggen names its library after a .v source only, and with .sv sources the
 # ngspice-45 script writes a bare ".so". The one library left in the fresh build
 # folder is renamed. The folder must hold no stale headers, which would override
-# the generated port tables.
+# the generated port tables. Arguments: sources, build folder, library.
+define vlnggen
+	rm -rf $(2)
+	mkdir -p $(2)
+	cd $(2) && ngspice vlnggen $(addprefix $(CURDIR)/,$(1)) > vlnggen.log 2>&1
+	built=$$(find $(2) -maxdepth 1 -name '*.so'); \
+	  test "$$(echo "$$built" | wc -w)" -eq 1 || { cat $(2)/vlnggen.log; exit 1; }; \
+	  mv "$$built" $(3)
+endef
+
 $(COSIM_LIB): $(CTRL_RTL)
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && ngspice vlnggen \
-	  $(addprefix $(CURDIR)/,$(CTRL_RTL)) > vlnggen.log 2>&1
-	built=$$(find $(COSIM_DIR) -maxdepth 1 -name '*.so'); \
-	  test "$$(echo "$$built" | wc -w)" -eq 1 || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }; \
-	  mv "$$built" $@
+	$(call vlnggen,$(CTRL_RTL),$(COSIM_DIR),$@)
+
+# The offset bench's trip-point search
+$(SEARCH_LIB): bench/trip_search.sv
+	$(call vlnggen,bench/trip_search.sv,$(BUILD)/search_cosim,$@)
 
 check-ctrl: $(COSIM_LIB)
 	cd tests/cases && ngspice -b ctrl_cosim.sp > $(CURDIR)/$(BUILD)/ctrl_cosim.log 2>&1; \
@@ -114,7 +131,7 @@ model: $(MODEL_SIM)
 
 $(MODEL_SIM): $(MODEL_RTL)
 	@mkdir -p $(MODEL_DIR)
-	verilator --binary --timing --timescale 1ps/1ps --top-module model_top -j 2 \
+	verilator --binary --timing --timescale 1ps/1ps --top-module model_top -j 2 -O3 -CFLAGS -O2 \
 	  --Mdir $(MODEL_DIR)/obj -o ../model_sim $(MODEL_RTL) > $(MODEL_DIR)/build.log 2>&1 \
 	  || { cat $(MODEL_DIR)/build.log; exit 1; }
 
