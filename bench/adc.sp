@@ -5,9 +5,11 @@ Aubit whole converter, eight mid-code DC inputs with sar_ctrl in d_cosim
 
 * INPUT
 * Code centres 0.2 V + (code + 0.5) 3.125 mV for codes 5, 250, 42, 213, 85, 171, 127, 128, after a
-* warm-up at code 127. Each level changes 700 ns into its conversion, long after the sampling instant.
+* warm-up at 1.05 V, above VREFH, so every run also converts an input outside the range and then
+* hops 0.83 V to the first code. Each level changes 700 ns into its conversion, long after the
+* sampling instant.
 .param lsb = {(vrefh - vrefl)/256}
-.param v0 = {vrefl + 127.5*lsb} v1 = {vrefl + 5.5*lsb} v2 = {vrefl + 250.5*lsb} v3 = {vrefl + 42.5*lsb}
+.param v0 = {vrefh + 16*lsb} v1 = {vrefl + 5.5*lsb} v2 = {vrefl + 250.5*lsb} v3 = {vrefl + 42.5*lsb}
 .param v4 = {vrefl + 213.5*lsb} v5 = {vrefl + 85.5*lsb} v6 = {vrefl + 171.5*lsb} v7 = {vrefl + 127.5*lsb}
 .param v8 = {vrefl + 128.5*lsb}
 vin_src vin_s 0 pwl(0 {v0} 0.7u {v0} 0.71u {v1} 1.7u {v1} 1.71u {v2} 2.7u {v2} 2.71u {v3} 3.7u {v3}

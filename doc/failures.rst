@@ -173,6 +173,28 @@ Model bench
   undecided, and the code reader refused the log. The writer now writes out each included
   project file, with the path in place, before the run.
 
+Converter deck at an input outside the range
+--------------------------------------------
+
+- An input of 1.05 V at ss, with every level of the adc bench at 1.05 V, was reported to stop with
+  "timestep too small" on vdd#branch at 4.86 us, 0.6 ns after the clock edge that resets the
+  comparator in the fifth conversion, in two runs, and to run through with a 0.4 ns print step.
+  The cause was not found, because the same deck ran through here on the extracted core with
+  print steps of 0.45, 0.5 and 0.55 ns (87,943 time points at 0.5 ns, the same on a second run),
+  on the schematic core, without the project's tolerances and with a DC source, and so did every
+  level at 0 V and at 1.08 V. Its smallest steps at that instant were 39 fs, five orders of
+  magnitude above the step at which ngspice stops. The print step sets the largest internal step,
+  and ngspice derives its smallest step from it, so a change of print step moves every time
+  point and says nothing on its own about an edge. An input at a rail moves the input node and the
+  small bottom plates up to 0.17 V past the rail when the sampling gates open, which forward-biases
+  the gates' junctions too little to carry current.
+- What stands in for the cause: the one-conversion deck behind ``make sim VIN=...`` converted 41
+  inputs from 0 V to the supply at the three corners, each to its ideal code, and the adc bench's
+  warm-up conversion is now 1.05 V, so every CI run converts an input outside the range at every
+  corner. An input of exactly 0.6 V reads 128 on the transistors and 127 from the ideal
+  converter: it lies on the edge between the two codes, where the ideal converter's DAC level
+  comes out 0.6000000000000001 V in floating point.
+
 Offset and trip-point search
 ----------------------------
 

@@ -55,6 +55,23 @@ common-centroid quad. The cell is 50,400 um2.
 
 ![The drawn core](doc/sar_core.png)
 
+## Tree
+
+| folder | what it holds |
+|---|---|
+| spice/ | one block a file, hand-written, and the array's generator (cdac.tcl) beside its netlist |
+| rtl/ | the conversion control and its d_cosim wrapper |
+| model/ | the real-number model and the top level that drives it with the control |
+| layout/ | the core's layout script, its extraction settings, the well fix-up of the extraction, the own layout rule script and the render script |
+| bench/ | the decks that signoff runs and their includes, the command benches and post scripts beside them, the trip-point search controller (trip_search.sv), the simulator tolerances (tolerances.toml) and the configurations that are no sign-off |
+| measure/ | the measurement code in Tcl: code tables and power, the model's circuit runs and trip-point search, the model's draws and linearity, oxide stress, logic logs, run times |
+| tests/ | the tests of the measurement code and the runner (tests/all.tcl), their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| studies/ | sweeps outside CI: the unit and comparator sizing, the split offset, the crossings and the wire loads |
+| flow/ | the control logic's OpenROAD flow and timing scripts |
+| plots/ | the gnuplot scripts and the data reader behind the plots in doc/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the datasheet and the design notes |
+
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every row at each corner with its margin, the pins, the
@@ -108,13 +125,21 @@ it, so the core's configuration ends SIGNOFF OPEN.
 ## Use
 
 ```
-make sim     # the whole converter at typical: eight inputs, expected and measured codes
-make test    # script and rule tests, the control logic's d_cosim check, the own rule script on
-             # the drawn core, then signoff run on every configuration in signoff/
+make sim                                # the whole converter at typical: eight inputs, expected and measured codes
+make sim VIN=0.537                      # one conversion of 0.537 V on the extracted core, beside the ideal code
+make sim VIN=1.05 CORNER=ss_1p08V_m40C  # the same at another corner (tt_1p20V_27C by default)
+make test                               # script and rule tests, the control logic's d_cosim check, the own rule
+                                        # script on the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make` builds the control logic's d_cosim library from rtl/ with Verilator (through ngspice's
-vlnggen), checks that the committed array netlist matches its generator, draws the core
+VIN is a plain number of volts from 0 V to the supply of the corner, and CORNER is one of
+tt_1p20V_27C, ss_1p08V_m40C and ff_1p32V_105C. Anything else stops with a message before any
+simulation. The run converts twice, because the first conversion after reset is the warm-up, and
+takes about a minute and a half. An input outside the references reads 0 or 255, and an input
+exactly on a code edge may read either code beside it.
+
+`make` builds the control logic's d_cosim library from rtl/ and the trip-point search of the offset
+and model benches from bench/trip_search.sv with Verilator (through ngspice's vlnggen), checks that the committed array netlist matches its generator, draws the core
 (`make layout`, build/gds/sar_core.gds) and extracts it (`make pex`, build/pex/sar_core.spice).
 `make model` builds the model's simulator with Verilator (build/model/model_sim). `make logic`,
 `make logic-reset` and `make flow` run the control logic's bench, reset test and flow on their
@@ -129,6 +154,7 @@ gnuplot-nox where it is missing and draws the datasheet's plots.
 | signoff/sar_core.toml | analog | the drawn core: kit DRC, LVS, extraction, and its kickback on a short fixture |
 | bench/blocks.toml | | not a sign-off: the block benches on the schematic |
 | bench/plots.toml | | not a sign-off: the waveform and decision-sweep runs behind the plots |
+| bench/sim.toml | | not a sign-off: one conversion of a chosen input, for `make sim VIN=...` |
 
 The tools needed are ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys with
 read_slang, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with the kit's PCells,
