@@ -73,7 +73,7 @@ otherwise.
        shift the model by 1 to 1.6 LSB.
      - medium
      - The kickback bench also prints the kick at the decision instant, and the model takes its
-       offset from decision runs at plus and minus half an LSB, then a search between them.
+       trip points from a search on the whole analog side, never from the kick peak (see F2).
      - model bench and agree bench (model_agreement) at every corner.
    * - 9
      - A 4 um2 pair gives 2.8 mV, and a 40-sample sigma spreads by about 11 %, so a fixed seed can
@@ -169,15 +169,57 @@ says otherwise.
        cm_switches and a 100 MHz clock.
      - medium
      - bench/offset.sp runs the whole analog side: one sampling of vin at VCM, the MSB trial, then
-       a coarse and a fine ramp of VREFL over 32 decisions each at the conversion's timing
-       (about 0.06 mV a step). The fixture deck stays for the sizing table.
-     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: 1.82 mV.
-       ``offset-known-shift-up``, ``-down`` and ``offset-outside-ramp`` in the bench tests.
+       a successive-approximation search of VREFL at the conversion's timing, nine levels over
+       plus and minus 16 mV at the comparator (about 0.06 mV a step), each after a low decision
+       as the flip of a rising ramp is. A first version ramped VREFL over 64 decisions and took
+       three times as long. The fixture deck stays for the sizing table.
+     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: OFFSET_CI.
+       ``offset-known-shift-up``, ``-down`` and ``offset-outside-ramp`` in the bench tests, and the
+       search's reader in tests/trip_search.test.
    * - R5
      - When clk_cmp falls the precharge throws the top plate by about 4 mV at ss, after the window
        of the kickback row.
      - low
-     - The kickback bench prints the reset kick's peak against the level 29 ns later and its
-       settling time to 0.1 LSB, as datasheet figures.
-     - kickback bench, extracted: 3.18, 2.41 and 3.73 mV, settled in 0.46, 0.64 and 0.37 ns at tt,
-       ss and ff. ``kick-known-reset`` in the bench tests.
+     - The kickback bench prints the reset kick against the level 29 ns later and its settling
+       time to 0.1 LSB, as datasheet figures. F1 below corrects what the kick is taken from.
+     - kickback bench, extracted: RESET_CI. ``kick-known-reset`` in the bench tests.
+
+Review of the finished converter
+--------------------------------
+
+The finished converter was read whole (netlists, benches, layout script, extraction, model, logic
+and faults), and the kickback bench was run at both signs on the extracted core at ff with its
+waveforms. No serious fault was found. The two minor findings are mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ff the kickback bench printed a reset kick of 3.90 mV, taken from the first point of its
+       window, where the top plate still carries the common-mode droop of evaluation. The step that
+       the precharge throws is +2.4 mV against the settled level.
+     - minor
+     - Where the top plate crosses its settled level by more than 0.1 LSB after clk_cmp falls, the
+       kick is the largest deviation from that crossing on. The bench also prints the swing of top
+       minus hold at reset (``reset_diff_mv``), in which the droop cancels.
+     - ``kick-reset-past-droop`` in the bench tests (a droop of 6.7 mV against a step of 2.1 mV of
+       the other sign must give the step). Kickback bench, extracted: F1_CI.
+   * - F2
+     - The model's offset was set to minus the trip point minus the kick, and the model decided on
+       top minus hold plus kick plus offset, so no kick from the circuit runs could move a model
+       figure. The kick was quoted at one sign only, while at ff it is -0.445 mV with q falling and
+       -0.037 mV with q rising.
+     - minor
+     - The model decides against the trip point of the decision its SR latch holds, one after a
+       low decision and one after a high one, both from the search on the whole analog side. The
+       kick is printed at both signs and no longer enters the model.
+     - ``hysteresis-previous`` and ``trip-held-decision`` in the model tests,
+       ``trip-both-orders``, ``kicks-both-signs`` and ``figures-known`` in the search tests. Model
+       bench, extracted core: F2_CI.
+
