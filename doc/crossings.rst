@@ -29,6 +29,12 @@ decision time, ns           10                     3.11        3.09        4.86 
 input reached, mV           1.5 at least           1.580       1.534       1.537       1.549       1.552       1.536
 ==========================  =====================  ==========  ==========  ==========  ==========  ==========  ==========
 
+The reset kick in this table was taken from the first point after clk_cmp falls, where the top
+plate still carries the common-mode droop of evaluation, so it is the larger of the droop and the
+reset step (design review, finding F1). The crossings were not run again with the corrected
+kickback bench, which gives 1.47 to 2.45 mV at the three sign-off corners against 2.40 to 3.90 mV
+before.
+
 No block stopped working and no row was missed at a crossing, so no crossing was added as a row.
 The slowest decision is at ss, 1.08 V and 105 C (4.86 ns), where the threshold is lowest but the
 mobility is too. The largest off-gate current is at ff, 1.08 V and 105 C (1.64 nA). It flows from the input
@@ -38,8 +44,9 @@ the top plate.
 Oxide stress
 ------------
 
-The oxide_stress row (stress bench) steps the input between 0.2 V and 1.0 V at every conversion,
-so every track phase starts with a full-scale throw of the bottom plates, and takes the largest
+The oxide_stress row (stress bench) converts 0.2 V, then 1.0 V, then 0.2 V, so the two track
+phases after the warm-up start with a full-scale throw of the bottom plates, up and then down
+(an earlier version stepped four times and gave the same worst figures), and takes the largest
 voltage between any two terminals of every device of both top-plate switches and of the input
 pair, from the first track phase on. The row runs at every process corner with every combination
 of 1.08 V and 1.32 V and of -40 C and 105 C.
@@ -56,7 +63,8 @@ ff                              1.172        1.196        1.383        1.368
 The worst is 1.42 V across the top-plate switch (top plate against its boosted gate) at ss,
 1.32 V and 105 C, 0.23 V under the 1.65 V of the SG13G2 Process Specification (section 2.1). At
 1.08 V the switch's own oxide sets the figure, at 1.32 V the isolated well against vdd or the
-switch. These figures are from ``signoff run signoff/sar_adc.toml`` on the extracted core.
+switch. These figures are from ``signoff run signoff/sar_adc.toml`` on the extracted core in the
+CI run of commit 803d416, and equal to the last digit those of the earlier four-step bench.
 
 Wire loads
 ----------

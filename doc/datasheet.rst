@@ -15,7 +15,7 @@ inverters drive the bottom plates to VREFH or VREFL, and the control logic ``sar
 every analog control through a kit buffer (sg13g2_buf_1) on ``dvdd``.
 
 Unless a line says otherwise, every figure comes from ``signoff run signoff/sar_adc.toml`` in the
-full CI run of commit 4c026af (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), with the
+full CI run of commit 803d416 (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), with the
 core (array, hold, both top-plate switches and comparator) drawn and extracted (Magic,
 capacitance only) and the sampling gates, reference drivers and control buffers simulated as
 schematic with estimated wire loads. We call that source "extracted core" below. The model rows come from the model, with its
@@ -122,21 +122,25 @@ codes_corners              1 LSB                  0 LSB           0 LSB         
 power                      30 uW                  12.88 uW        n/a             n/a             17.1 uW   extracted core       adc
 kickback                   6 mV                   3.50 mV         2.47 mV         4.75 mV         1.25 mV   extracted core       kickback
 decision_time              10 ns                  n/a             3.93 ns         n/a             6.07 ns   extracted core       decision
-offset_sigma               4 mV, 40 samples       1.82 mV         n/a             n/a             2.18 mV   extracted core       offset
-offset_sigma_stretch       2 mV (stretch)         1.82 mV         n/a             n/a             0.18 mV   extracted core       offset
-model_dnl                  0.5 LSB                0.227 LSB       0.203 LSB       0.250 LSB       0.25 LSB  model                model
+offset_sigma               4 mV, 40 samples       1.83 mV         n/a             n/a             2.17 mV   extracted core       offset
+offset_sigma_stretch       2 mV (stretch)         1.83 mV         n/a             n/a             0.17 mV   extracted core       offset
+model_dnl                  0.5 LSB                0.234 LSB       0.219 LSB       0.250 LSB       0.25 LSB  model                model
 model_missing_codes        0                      0               0               0               0         model                model
-model_sndr                 48 dB min (stretch)    49.62 dB        49.76 dB        49.50 dB        1.50 dB   model                model
+model_sndr                 48 dB min (stretch)    49.65 dB        49.76 dB        49.51 dB        1.51 dB   model                model
 model_agreement            1 LSB                  0 LSB           0 LSB           0 LSB           1 LSB     model, extracted     agree
                                                                                                             core
 oxide_stress (our own)     1.65 V                 1.39 V          1.42 V          1.38 V          0.23 V    extracted core       stress
 =========================  =====================  ==============  ==============  ==============  ========  ===================  ==========
 
 - The codes are those of eight DC inputs at code centres (5, 250, 42, 213, 85, 171, 127 and 128,
-  in that order after a warm-up at 127), so consecutive conversions step across the range.
+  in that order after a warm-up conversion of 1.05 V, above VREFH), so consecutive conversions
+  step across the range and every run converts an input outside it. An input outside the
+  references reads 0 or 255.
 - The model rows take their 100 seeded capacitor-mismatch draws at each corner. The specification
   asks for the offset row on the schematic; the sign-off simulates the extracted core, with
-  mismatch drawn from the kit's models on its devices.
+  mismatch drawn from the kit's models on its devices. The offset of each sample is the
+  comparator's trip point after a low decision, found by a search of VREFL to 0.062 mV; the 40
+  samples have a mean of -0.27 mV.
 - The oxide_stress figure is the worst over 1.08 V and 1.32 V and over -40 C and 105 C at each
   process corner (worst of all at ss, 1.32 V and 105 C). The limit is the thin-oxide maximum of
   the SG13G2 Process Specification (section 2.1).
@@ -165,20 +169,25 @@ Model
 The real-number model (model/sar_adc_model.sv) is the analog side written as its charge equations,
 and ``sar_ctrl`` itself drives it in Verilator, so the model converts with the real control and
 its timing. The charge on the top plate is fixed when ``sample_top`` falls, each bottom plate then
-follows its driver or floats, and at each rising ``clk_cmp`` the comparator decides on top minus
-hold plus its offset, its decision-instant kick and a seeded Gaussian noise. The model bench
-(bench/model_bench.tcl) makes its own circuit runs at each corner before the model runs:
+follows its driver or floats, and at each rising ``clk_cmp`` the comparator decides high when top
+minus hold plus a seeded Gaussian noise lies above its trip point. It has two trip points, one
+after a low decision and one after a high one, and takes the one that belongs to the decision its
+SR latch holds (at a conversion's first trial, the last trial of the conversion before). The model
+bench (bench/model_bench.tcl) makes its own circuit runs at each corner before the model runs:
 
 - each unit's capacitance from one cap_cmim of the drawn size at the corner's models, and the
   units of each group counted in the extracted core, with the extracted wiring from the top plate
   to each group added to that group and the wiring to every other net taken as the parasitic;
 - each unit's mismatch drawn from the kit's area coefficient of 1 % um (SG13G2 ngspice models,
   capacitor corners, section cap_typ_mismatch), 0.18 % for the 5.5 um unit;
-- the comparator's trip point from MSB trials on the whole analog side at plus and minus half an
-  LSB and a four-step search between them, each level decided once after a low and once after a
-  high decision, and the decision-instant kick from the trials at half an LSB. The offset that the
-  model adds is the trip point less the kick, so the two together put its trip where the
-  transistors put theirs;
+- both trip points from the offset bench's deck on the whole analog side with its second search
+  on: after one sampling at VCM and the MSB trial, a successive-approximation search of VREFL at
+  the conversion's timing finds the top-minus-hold level where the decision turns high, once with
+  every searched level after a low decision and once after a high one (an evaluation at the
+  lowest or highest level is put in where the last decision had the other sign). The same run
+  gives the decision-instant kick, the change of top minus hold from before the clock to the
+  instant ``q`` crosses mid-rail, where ``q`` rose and where it fell. The kick is a figure of the
+  bench and no parameter of the model, since the trip points already hold its effect;
 - the noise estimate of the noise bench (comparator and kT/C, an estimate from ``.noise``).
 
 ==============================  ==============  ==============  ==============
@@ -187,13 +196,19 @@ Model parameter                 tt_1p20V_27C    ss_1p08V_m40C   ff_1p32V_105C
 unit capacitance                46.26 fF        50.78 fF        41.73 fF
 array with its wiring           12.033 pF       13.192 pF       10.875 pF
 top-plate parasitic             106.2 fF        106.2 fF        106.2 fF
-trip point (top minus hold)     +0.265 mV       +0.251 mV       +0.237 mV
-decision-instant kick           -0.198 mV       -0.152 mV       -0.138 mV
-comparator offset in the model  -0.067 mV       -0.099 mV       -0.099 mV
+trip point after a low          +0.167 mV       +0.206 mV       +0.204 mV
+trip point after a high         +0.230 mV       +0.205 mV       +0.203 mV
+search resolution               0.068 mV        0.064 mV        0.069 mV
+kick where q rises              -0.176 mV       -0.132 mV       -0.047 mV
+kick where q falls              -0.328 mV       -0.295 mV       -0.436 mV
 noise estimate                  208 uV rms      165 uV rms      266 uV rms
 ==============================  ==============  ==============  ==============
 
-The search resolves the trip point to 0.19 mV. Each draw converts a code-density ramp of 128
+The trip points are in top-minus-hold terms. They differ by one step of the search at tt and by
+less than a step at ss and ff, so the decision's memory is below 0.07 mV although the kick where
+``q`` falls is up to nine times the kick where it rises.
+
+Each draw converts a code-density ramp of 128
 inputs a code and a coherent sine of 4096 samples (127 cycles, half an LSB inside full scale),
 both with the noise on. DNL and INL are taken over codes 1 to 254 against the mean code width.
 

@@ -173,7 +173,7 @@ says otherwise.
        plus and minus 16 mV at the comparator (about 0.06 mV a step), each after a low decision
        as the flip of a rising ramp is. A first version ramped VREFL over 64 decisions and took
        three times as long. The fixture deck stays for the sizing table.
-     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: OFFSET_CI.
+     - offset_sigma and offset_sigma_stretch, 40 samples at tt on the extracted core: 1.83 mV (mean -0.27 mV, resolution 0.062 mV), CI run of commit 803d416.
        ``offset-known-shift-up``, ``-down`` and ``offset-outside-ramp`` in the bench tests, and the
        search's reader in tests/trip_search.test.
    * - R5
@@ -182,7 +182,7 @@ says otherwise.
      - low
      - The kickback bench prints the reset kick against the level 29 ns later and its settling
        time to 0.1 LSB, as datasheet figures. F1 below corrects what the kick is taken from.
-     - kickback bench, extracted: RESET_CI. ``kick-known-reset`` in the bench tests.
+     - kickback bench, extracted: 1.88, 1.47 and 2.45 mV, settled in 0.46, 0.64 and 0.37 ns at tt, ss and ff (CI run of commit 803d416). ``kick-known-reset`` in the bench tests.
 
 Review of the finished converter
 --------------------------------
@@ -209,7 +209,9 @@ waveforms. No serious fault was found. The two minor findings are mended.
        kick is the largest deviation from that crossing on. The bench also prints the swing of top
        minus hold at reset (``reset_diff_mv``), in which the droop cancels.
      - ``kick-reset-past-droop`` in the bench tests (a droop of 6.7 mV against a step of 2.1 mV of
-       the other sign must give the step). Kickback bench, extracted: F1_CI.
+       the other sign must give the step). Kickback bench, extracted: reset kick 1.88, 1.47 and 2.45 mV
+       at tt, ss and ff (3.18, 2.40 and 3.90 mV before), top-minus-hold swing at reset 3.51, 2.66
+       and 4.67 mV, CI run of commit 803d416.
    * - F2
      - The model's offset was set to minus the trip point minus the kick, and the model decided on
        top minus hold plus kick plus offset, so no kick from the circuit runs could move a model
@@ -221,5 +223,9 @@ waveforms. No serious fault was found. The two minor findings are mended.
        kick is printed at both signs and no longer enters the model.
      - ``hysteresis-previous`` and ``trip-held-decision`` in the model tests,
        ``trip-both-orders``, ``kicks-both-signs`` and ``figures-known`` in the search tests. Model
-       bench, extracted core: F2_CI.
+       bench, extracted core: trip points after a low and a high
+       decision +0.167 and +0.230 mV at tt, +0.206 and +0.205 mV at ss, +0.204 and +0.203 mV at ff
+       (resolution about 0.07 mV); kick -0.18, -0.13 and -0.05 mV where q rises and -0.33, -0.30
+       and -0.44 mV where it falls; model DNL 0.234, 0.219 and 0.250 LSB, agreement 0 LSB, CI run
+       of commit 803d416.
 

@@ -78,8 +78,9 @@ The datasheet, doc/datasheet.rst, gives every row at each corner with its margin
 timing, power by source, the noise estimate and what the source and references must provide.
 
 Every row below comes from `signoff run signoff/sar_adc.toml` (verdict SIGNOFF PASS) in the full
-CI run of commit 4c026af (`bash .ci/run` on a clean clone), with the core drawn and extracted (Magic, capacitance only)
-and the sampling gates, reference drivers and control buffers as schematic. The core's own
+CI run of commit 803d416 (`bash .ci/run` on a clean clone, 19.5 minutes on 8 cores), with the core
+drawn and extracted (Magic, capacitance only) and the sampling gates, reference drivers and control
+buffers as schematic. The core's own
 configuration, `signoff run signoff/sar_core.toml`, gives DRC 0 and its kickback on a short
 fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limit (below).
 
@@ -90,12 +91,12 @@ fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limi
 | power | 30 uW at tt | 12.88 uW | extracted core | `adc` at tt_1p20V_27C |
 | kickback | 6 mV at every corner, extracted | 3.50, 2.47, 4.75 mV at tt, ss, ff | extracted core | `kickback` at each corner |
 | decision_time | 10 ns at ss, extracted | 3.93 ns | extracted core | `decision` at ss_1p08V_m40C |
-| offset_sigma | 4 mV sigma, 40 samples at tt | 1.82 mV | extracted core | `offset` at tt_1p20V_27C, 40 samples |
-| offset_sigma_stretch | 2 mV (stretch) | 1.82 mV, met | extracted core | as above |
+| offset_sigma | 4 mV sigma, 40 samples at tt | 1.83 mV | extracted core | `offset` at tt_1p20V_27C, 40 samples |
+| offset_sigma_stretch | 2 mV (stretch) | 1.83 mV, met | extracted core | as above |
 | oxide_stress (our own) | 1.65 V at every corner and crossing | 1.42 V worst (ss, 1.32 V, 105 C) | extracted core | `stress` at each corner, 1.08 V and 1.32 V, -40 C and 105 C |
-| model_dnl | 0.5 LSB, worst of 100 draws, every corner | 0.227, 0.203, 0.250 LSB at tt, ss, ff | model | `model` at each corner |
+| model_dnl | 0.5 LSB, worst of 100 draws, every corner | 0.234, 0.219, 0.250 LSB at tt, ss, ff | model | `model` at each corner |
 | model_missing_codes | 0 | 0, 0, 0 | model | `model` at each corner |
-| model_sndr (stretch) | 48 dB | 49.62, 49.76, 49.50 dB, met | model | `model` at each corner |
+| model_sndr (stretch) | 48 dB | 49.65, 49.76, 49.51 dB, met | model | `model` at each corner |
 | model_agreement | 1 LSB | 0, 0, 0 LSB at tt, ss, ff | model and extracted core | `agree` at each corner |
 | logic_bench | 0 failures | 0 | RTL around the model | `logic` |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | `reset` |
@@ -104,15 +105,22 @@ fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limi
 
 Power at tt by source: vrefh 8.26 uW, vdd 2.64 uW, vrefl 1.64 uW, vcm 0.33 uW (each source's
 average power as a magnitude, dvdd excluded). The adc bench counts no driver overlap at any
-corner. The kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt,
-ss, ff) and, for the datasheet, the reset kick when clk_cmp falls (3.18, 2.40, 3.90 mV, settled
-to 0.1 LSB in 0.46, 0.64, 0.37 ns). The planted faults are caught: a comparator tail ten times
+corner, and its warm-up conversion of 1.05 V, above VREFH, runs through at every corner. The
+kickback bench gives the kick at the decision instant (-0.17, -0.15, -0.04 mV at tt, ss, ff) and,
+for the datasheet, the reset kick when clk_cmp falls, taken past the droop of evaluation (1.88,
+1.47, 2.45 mV, settled to 0.1 LSB in 0.46, 0.64, 0.37 ns), with a top-minus-hold swing at reset
+of 3.51, 2.66 and 4.67 mV. The offset bench's 40 samples have a mean of -0.27 mV. The model's
+comparator trips at +0.167, +0.206 and +0.204 mV of top minus hold after a low decision and at
++0.230, +0.205 and +0.203 mV after a high one (tt, ss, ff, a search resolution of about
+0.07 mV), and its decision-instant kick is -0.18, -0.13 and -0.05 mV where q rises and -0.33,
+-0.30 and -0.44 mV where it falls. The planted faults are caught: a comparator tail ten times
 too long misses decision_time (17.0 ns at ss), a layout slip that lands the dummy unit on the b0
 line fails the core's match in `make pex`, an array generator with the b5 and b4 weights swapped
 gives the model a DNL of 16.1 LSB at every corner, and control logic that drives the PMOS gates
 as if active high fails the reset test (64 wrong outputs).
 
-The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
+CI takes 19.5 minutes of wall time and 115 CPU minutes on 8 cores (the note "CI time" lists every
+run's minutes). The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
 sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
 the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
 review table and the failure notes.
