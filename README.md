@@ -125,10 +125,11 @@ sweep that chose the 46 fF unit, the split offset run, the noise estimate of abo
 the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
 review table and the failure notes.
 
-Every row of the specification is built and met. signoff/pending, which CI prints, holds the one
-open item: the core's LVS, because the sign-off tool refuses the kit's isolbox device in a
-schematic. The match that `make pex` runs on the core less its two isolated wells stands in for
-it, so the core's configuration ends SIGNOFF OPEN.
+Every row of the specification is built and met. signoff/pending, which CI prints, holds two open
+items. The core's LVS stays open because the sign-off tool refuses the kit's isolbox device in a
+schematic; the match that `make pex` runs on the core less its two isolated wells stands in for
+it, so the core's configuration ends SIGNOFF OPEN. CI's CPU time, 115 minutes against the 90
+aimed at, is the other: the note "CI time" says where the minutes go.
 
 ## Use
 
