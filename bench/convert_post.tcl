@@ -9,12 +9,7 @@ namespace eval convert {}
 # CORNERS
 # Name and supply of every [[corner]] table in a limits file
 proc convert::corners {path} {
-    if {![file readable $path]} {
-        error "no limits file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::text $path "limits file"]
 
     set corners [dict create]
     set inside 0

@@ -2,6 +2,7 @@
 # Reads the offset bench's search in $SIGNOFF_DIR and prints the comparator's trip point after a low
 # decision as its offset, with the search's resolution.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure files.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure trip_search.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -9,9 +10,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 1
 }
 if {[catch {
-    set channel [open [file join $env(SIGNOFF_DIR) run.log] r]
-    set record [search::read_log [read $channel]]
-    close $channel
+    set record [search::read_log [files::text [file join $env(SIGNOFF_DIR) run.log] log]]
     set slope [search::check $record]
     set low [search::trip $record after_low]
 } message]} {

@@ -1,6 +1,7 @@
 # Code extraction for the converter benches and the ideal converter they are held to.
 
 namespace eval adc {}
+source [file join [file dirname [info script]] files.tcl]
 
 # IDEAL CONVERTER
 # Binary search against an ideal array with a = 1. A trial bit is kept when the input is at or above
@@ -29,12 +30,7 @@ proc adc::ideal {vin vrefl vrefh vcm bits} {
 # average current, the supply levels, the logic threshold and the driver gates of every clock
 # period. Returns a dict of them; a line of a known kind that does not parse fails the read.
 proc adc::read_log {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::text $path log]
 
     set record [dict create conversions {} supplies {} gates {}]
     foreach line [split $text \n] {

@@ -8,6 +8,7 @@ namespace eval corner {
     variable groups {b0 0 b1 1 b2 2 b3 3 b4 4 b5 5 b6 6 b7 7 bd 8}
 }
 source [file join [file dirname [info script]] trip_search.tcl]
+source [file join [file dirname [info script]] files.tcl]
 
 # SPICE NUMBERS
 proc corner::value {text} {
@@ -29,12 +30,7 @@ proc corner::value {text} {
 # farads) and parasitic (farads).
 proc corner::read_array {path {cell sar_core}} {
     variable groups
-    if {![file readable $path]} {
-        error "no netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::text $path netlist]
 
     # continuation lines joined, comments dropped
     set lines {}

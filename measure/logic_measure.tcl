@@ -1,15 +1,10 @@
 # Readers for the control logic's testbench logs, OpenSTA reports and routing checks.
 
 namespace eval logic {}
+source [file join [file dirname [info script]] files.tcl]
 
 proc logic::read_file {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::text $path file]
 }
 
 # The work folder of a command: its argument, else signoff's run folder, else build/NAME.

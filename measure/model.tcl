@@ -62,12 +62,7 @@ proc model::write_params {path params units} {
 
 # RUNNING THE MODEL
 proc model::read_codes {path count} {
-    if {![file readable $path]} {
-        error "no codes at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::text $path codes]
 
     set results {}
     set number 0

@@ -4,17 +4,13 @@ namespace eval stress {
     # Terminal count of each device kind; other instances (subcircuits of our own) are not judged.
     variable terminals {sg13_lv_nmos 4 sg13_lv_pmos 4 cap_cmim 2 isolbox 3}
 }
+source [file join [file dirname [info script]] files.tcl]
 
 # DEVICES OF A SUBCIRCUIT
 # Returns {name {node ...}} for every kit device of the subcircuit whose name matches pattern.
 proc stress::devices {path subckt {pattern *}} {
     variable terminals
-    if {![file readable $path]} {
-        error "no netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [files::text $path netlist]
 
     set inside 0
     set result {}
@@ -53,12 +49,7 @@ proc stress::devices {path subckt {pattern *}} {
 # Reads a table written by ngspice's wrdata with vector names and one time scale. Returns a dict
 # of column name to list of values; time is the column named time.
 proc stress::read_table {path} {
-    if {![file readable $path]} {
-        error "no waveform table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [files::text $path "waveform table"]] \n]
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[lindex $names 0] ne "time" || [llength $names] < 2} {

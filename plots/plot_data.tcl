@@ -1,15 +1,10 @@
 #!/usr/bin/env tclsh
 
 namespace eval plotdata {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure files.tcl]
 
 proc plotdata::read_lines {path what} {
-    if {![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
+    return [split [files::text $path $what] \n]
 }
 
 # A finite decimal number; Tcl's own test would pass nan and inf
