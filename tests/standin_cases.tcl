@@ -37,6 +37,22 @@ proc standin::folder {work name} {
     return $directory
 }
 
+# A comparator line with any extra lines after it
+proc standin::lines {comparator extra} {
+    if {$extra eq ""} {
+        return $comparator
+    }
+    return "$comparator\n$extra"
+}
+
+# A copied file that includes the stand-in comparator, injectors, array and hold first
+proc standin::write_with_standins {path text} {
+    variable cases
+    bench::write_text $path "[include [file join $cases converter_standin.spice]]
+[include [file join $cases array_standin.spice]]
+$text"
+}
+
 # STAND-IN VALUES
 # A capacitor or parameter value in femtofarads, read from a stand-in file
 proc standin::femtofarads {file pattern} {
@@ -68,16 +84,11 @@ proc standin::converter_case {work name deck comparator {extra ""} {edits {}}} {
     set directory [folder $work $name]
 
     set text [bench::read_text [file join $cases sar_adc_standin.spice]]
-    set replacement $comparator
-    if {$extra ne ""} {
-        append replacement \n $extra
-    }
+    set replacement [lines $comparator $extra]
     set text [replace_line $text {^xcmp top hold clk_cmp_a q qb vdd vss converter_standin delay=4n$} \
         $replacement tests/cases/sar_adc_standin.spice]
     set converter [file join $directory sar_adc.spice]
-    bench::write_text $converter "[include [file join $cases converter_standin.spice]]
-[include [file join $cases array_standin.spice]]
-$text"
+    write_with_standins $converter $text
 
     set product [file join $root bench $deck.sp]
     set text [bench::read_text $product]
@@ -122,9 +133,7 @@ proc standin::fixture_case {work name deck comparator {extra ""}} {
             "xload_$output ${output}_buf $output dvdd 0 buffer_standin" bench/comparator_fixture.inc]
     }
     set fixture [file join $directory comparator_fixture.inc]
-    bench::write_text $fixture "[include [file join $cases converter_standin.spice]]
-[include [file join $cases array_standin.spice]]
-$text"
+    write_with_standins $fixture $text
 
     set product [file join $root bench $deck.sp]
     set text [bench::read_text $product]
@@ -132,10 +141,7 @@ $text"
         bench/$deck.sp]
     set text [replace_line $text {^xbuf_clk clk clk_in dvdd 0 sg13g2_buf_1[ \t]*$} \
         {xbuf_clk clk clk_in dvdd 0 buffer_standin} bench/$deck.sp]
-    set replacement $comparator
-    if {$extra ne ""} {
-        append replacement \n $extra
-    }
+    set replacement [lines $comparator $extra]
     set text [replace_line $text {^xcmp top hold clk q qb vdd 0 strongarm[ \t]*$} $replacement bench/$deck.sp]
     write_deck [file join $directory $deck.sp] $text $product
     return [list $name [file join $directory $deck.sp]]
