@@ -8,6 +8,12 @@ It ended green in 19.5 minutes of wall time and 115.1 CPU minutes (user plus sys
 that ``.ci/run`` started, which ``.ci/run`` prints at its end). The run before this work, on
 commit 033002c, took 54 minutes and 210 CPU minutes.
 
+A second CI run on a clean clone, of commit 20ee17e at the end of the work (one file reader for the
+measurement code and a tidier test helper, no bench or circuit changed), gave every figure of
+values.csv equal to the digit and took 23.8 minutes and 137.5 CPU minutes. Every run in it took
+about a fifth longer, the flow's run (3.8 against 4.7 minutes) as much as the circuit runs, so the
+machine's own speed moved by that much between the two runs. The tables below are from the first.
+
 Steps
 -----
 

@@ -119,8 +119,9 @@ line fails the core's match in `make pex`, an array generator with the b5 and b4
 gives the model a DNL of 16.1 LSB at every corner, and control logic that drives the PMOS gates
 as if active high fails the reset test (64 wrong outputs).
 
-CI takes 19.5 minutes of wall time and 115 CPU minutes on 8 cores (the note "CI time" lists every
-run's minutes). The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
+CI took 19.5 minutes of wall time and 115 CPU minutes on 8 cores in that run, and 23.8 minutes and
+138 CPU minutes in a later run of commit 20ee17e with the same figures, on a machine about a fifth
+slower (the note "CI time" lists every run's minutes). The notes in doc/ hold the rest, each figure with its run: the comparator sizing note (the unit
 sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
 the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
 review table and the failure notes.
@@ -128,7 +129,7 @@ review table and the failure notes.
 Every row of the specification is built and met. signoff/pending, which CI prints, holds two open
 items. The core's LVS stays open because the sign-off tool refuses the kit's isolbox device in a
 schematic; the match that `make pex` runs on the core less its two isolated wells stands in for
-it, so the core's configuration ends SIGNOFF OPEN. CI's CPU time, 115 minutes against the 90
+it, so the core's configuration ends SIGNOFF OPEN. CI's CPU time, 115 to 138 minutes against the 90
 aimed at, is the other: the note "CI time" says where the minutes go.
 
 ## Use
