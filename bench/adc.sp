@@ -77,7 +77,7 @@ echo "references $&ref_low $&ref_high"
 
 * POWER
 * Average source currents over seven whole conversion periods, between the second and the ninth
-* sampling instants. bench/adc_post.tcl turns them into power.
+* sampling instants. bench/adc_bench.tcl turns them into power.
 unlet t_first t_last
 meas tran t_first when v(xadc.sample_top_a)=$&half fall=2
 meas tran t_last when v(xadc.sample_top_a)=$&half fall=9

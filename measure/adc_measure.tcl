@@ -8,6 +8,14 @@ source [file join [file dirname [info script]] files.tcl]
 # the DAC level, so the code is floor((vin - vrefl) / lsb) inside the range. Returns the code and the
 # top plate after the last trial.
 proc adc::ideal {vin vrefl vrefh vcm bits} {
+    foreach name {vin vrefl vrefh vcm} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: [set $name]"
+        }
+    }
+    if {![string is integer -strict $bits] || $bits < 1} {
+        error "bits must be a positive whole number: $bits"
+    }
     if {$vrefh <= $vrefl} {
         error "references out of order: vrefl $vrefl V is not below vrefh $vrefh V"
     }
@@ -28,8 +36,10 @@ proc adc::ideal {vin vrefl vrefh vcm bits} {
 # The bench prints one line a record: each conversion (input at the source and at the sampling
 # gates, code bits as bridged levels of 0 V or 1 V, MSB first), the references, each supply's
 # average current, the supply levels, the logic threshold and the driver gates of every clock
-# period. Returns a dict of them; a line of a known kind that does not parse fails the read.
-proc adc::read_log {path} {
+# period, and for the calibrated converter the calibration (the instant ready rose, the trim
+# lines as bridged levels, MSB first, and cal_limit). Returns a dict of them; a line of a known
+# kind that does not parse fails the read.
+proc adc::read_log {path {bits 8}} {
     set text [files::text $path log]
 
     set record [dict create conversions {} supplies {} gates {}]
@@ -37,7 +47,7 @@ proc adc::read_log {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             conversion {
-                if {[llength $words] != 15 || [lindex $words 2] ne "source" || [lindex $words 4] ne "sampled"
+                if {[llength $words] != 7 + $bits || [lindex $words 2] ne "source" || [lindex $words 4] ne "sampled"
                         || [lindex $words 6] ne "bits"} {
                     error "garbled conversion line: $line"
                 }
@@ -66,8 +76,19 @@ proc adc::read_log {path} {
                 dict set record threshold [lindex $words 1]
             }
             gates {
-                adc::numbers $line [lrange $words 1 end] 19
+                adc::numbers $line [lrange $words 1 end] [expr {2 * $bits + 3}]
                 dict lappend record gates [lrange $words 1 end]
+            }
+            calibration {
+                if {[llength $words] != 13 || [lindex $words 1] ne "ready" || [lindex $words 3] ne "trim"
+                        || [lindex $words 11] ne "limit"} {
+                    error "garbled calibration line: $line"
+                }
+                adc::numbers $line [concat [lindex $words 2] [lrange $words 4 10] [lindex $words 12]]
+                # The trim lines are active low: a low line puts VREFH on its plates.
+                set trim [expr {127 - [adc::decode [lrange $words 4 10]]}]
+                dict set record calibration [dict create ready [lindex $words 2] trim $trim \
+                    limit [adc::decode [lindex $words 12]]]
             }
         }
     }
@@ -107,7 +128,7 @@ proc adc::decode {levels} {
 # CODE ERRORS
 # Compares each conversion with the ideal code of its source level. Returns the table rows and the
 # worst error; every conversion from 1 to count must be present.
-proc adc::compare {record count} {
+proc adc::compare {record count {bits 8}} {
     lassign [dict get $record references] vrefl vrefh
     set conversions [dict get $record conversions]
     if {$vrefh <= $vrefl} {
@@ -120,7 +141,7 @@ proc adc::compare {record count} {
             error "conversion $index missing"
         }
         lassign [dict get $conversions $index] source sampled measured
-        set expected [lindex [adc::ideal $source $vrefl $vrefh 0 8] 0]
+        set expected [lindex [adc::ideal $source $vrefl $vrefh 0 $bits] 0]
         set error [expr {abs($measured - $expected)}]
         if {$error > $worst} {
             set worst $error
@@ -153,10 +174,10 @@ proc adc::power {record} {
 }
 
 # DRIVER OVERLAPS
-# Gate lines hold the time, then pg7..pg0, ng7..ng0, the dummy's ng and a sampling gate's enable.
-# A clock period counts once when any group has both gates on, or any driver is on while the
-# sampling gates are on.
-proc adc::overlaps {record} {
+# Gate lines hold the time, then the groups' PMOS gates and NMOS gates, MSB first, the dummy's NMOS
+# gate and a sampling gate's enable. A clock period counts once when any group has both gates on,
+# or any driver is on while the sampling gates are on.
+proc adc::overlaps {record {bits 8}} {
     if {![dict exists $record threshold]} {
         error "no logic threshold"
     }
@@ -167,10 +188,10 @@ proc adc::overlaps {record} {
     set threshold [dict get $record threshold]
     set count 0
     foreach row $gates {
-        set pmos [lrange $row 1 8]
-        set nmos [lrange $row 9 16]
-        set dummy [lindex $row 17]
-        set sampling [expr {[lindex $row 18] > $threshold}]
+        set pmos [lrange $row 1 $bits]
+        set nmos [lrange $row [expr {$bits + 1}] [expr {2 * $bits}]]
+        set dummy [lindex $row [expr {2 * $bits + 1}]]
+        set sampling [expr {[lindex $row [expr {2 * $bits + 2}]] > $threshold}]
         set faulty 0
         set driving [expr {$dummy > $threshold}]
         foreach p $pmos n $nmos {

@@ -27,6 +27,22 @@ test ideal-equal {equal references fail} -body {
     adc::ideal 0.6 0.6 0.6 0.6 8
 } -returnCodes error -result {references out of order: vrefl 0.6 V is not below vrefh 0.6 V}
 
+test ideal-bits-zero {no bits is refused, not given a code} -body {
+    adc::ideal 0.6 0.2 1.0 0.6 0
+} -returnCodes error -result {bits must be a positive whole number: 0}
+
+test ideal-bits-fraction {a fractional or negative number of bits is refused} -body {
+    list [catch {adc::ideal 0.6 0.2 1.0 0.6 2.5} first] $first [catch {adc::ideal 0.6 0.2 1.0 0.6 -3} second] $second
+} -result {1 {bits must be a positive whole number: 2.5} 1 {bits must be a positive whole number: -3}}
+
+test ideal-input-not-number {the argument that is no number is named} -body {
+    list [catch {adc::ideal abc 0.2 1.0 0.6 8} first] $first [catch {adc::ideal 0.6 0.2 1.0 x 8} second] $second
+} -result {1 {vin is not a number: abc} 1 {vcm is not a number: x}}
+
+test ideal-ten-bits {10 bits with the same references: code of a mid-code input} -body {
+    lindex [adc::ideal [expr {0.2 + 511.5 * 0.8 / 1024}] 0.2 1.0 0.6 10] 0
+} -result 511
+
 test ideal-code-centres {each mid-code input gives its own code} -body {
     set codes {}
     foreach code {5 250 42 213 85 171 127 128 0 255} {
@@ -110,5 +126,30 @@ test overlaps-garbled {a gate record one value short} -body {
 test overlaps-no-records {} -body {
     adc::overlaps [record adc_errors_1_then_2.log]
 } -returnCodes error -match glob -result {no logic threshold}
+
+
+# TEN BITS
+test ten-bits-exact {the calibrated converter's log: exact codes, its trim code and cal_limit} -body {
+    set record [adc::read_log [file join $cases adc10_exact.log] 10]
+    lassign [adc::compare $record 8 10] rows worst
+    list $worst [lindex $rows 1 3] [dict get $record calibration trim] [dict get $record calibration limit]
+} -result {0 1002 33 0}
+
+test ten-bits-error {a code two below its centre is an error of 2} -body {
+    lindex [adc::compare [adc::read_log [file join $cases adc10_error_2.log] 10] 8 10] 1
+} -result 2
+
+test ten-bits-read-as-eight {a 10-bit conversion line read as 8 bits fails} -body {
+    adc::read_log [file join $cases adc10_exact.log]
+} -returnCodes error -match glob -result {garbled conversion line: conversion 1 *}
+
+test ten-bits-garbled-calibration {a calibration line short of a trim level fails} -body {
+    adc::read_log [file join $cases adc10_garbled_calibration.log] 10
+} -returnCodes error -match glob -result {garbled calibration line: *}
+
+test ten-bits-overlaps {both b9 gates on, and the b0 PMOS on while sampling, count once each} -body {
+    list [adc::overlaps [adc::read_log [file join $cases adc10_exact.log] 10] 10] \
+        [adc::overlaps [adc::read_log [file join $cases adc10_overlaps.log] 10] 10]
+} -result {0 2}
 
 cleanupTests

@@ -78,3 +78,44 @@ lset broken 1 "conversion 2 source 0.98 sampled nan bits 1.0 1.0"
 write adc_garbled_line.log [concat $broken {"references 0.2 1.0"}]
 
 write adc_no_references.log $exact
+
+# TEN BITS
+# The calibrated converter's cases: codes 21, 1002, 170, 853, 341, 682, 511, 512 and a calibration
+# line whose trim lines read 1011110 (active low), so the trim code is 127 - 94 = 33.
+set lsb10 [expr {0.8 / 1024}]
+
+proc line10 {index code {source ""}} {
+    if {$source eq ""} {
+        set source [expr {0.2 + ($code + 0.5) * $::lsb10}]
+    }
+    set levels {}
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($code >> $bit) & 1 ? "1.0" : "0.0"}]
+    }
+    return [format "conversion %d source %.7f sampled %.7f bits %s" $index $source [expr {$source - 1.2e-6}] $levels]
+}
+
+set exact10 {}
+set index 0
+foreach code {21 1002 170 853 341 682 511 512} {
+    lappend exact10 [line10 [incr index] $code]
+}
+set calibration10 "calibration ready 2.0405E-06 trim 1.0 0.0 1.0 1.0 1.0 1.0 0.0 limit 0.0"
+
+# Gate records: time, pg9..pg0, ng9..ng0, dummy ng, sampling enable. The first has the b9 group's
+# two gates on together, the second the b0 group's PMOS on while the sampling gates are on.
+set track10 "gates 3.125E-08 [lrepeat 10 1.2] [lrepeat 10 0] 0 1.2"
+set both_on10 "gates 2.5E-07 0 [lrepeat 9 1.2] 1.2 [lrepeat 9 0] 0 0"
+set sampling10 "gates 2.8125E-07 [lrepeat 9 1.2] 0 [lrepeat 10 0] 0 1.2"
+
+write adc10_exact.log [concat $exact10 [list $calibration10 "references 0.2 1.0"] $supplies [list $track10]]
+
+write adc10_overlaps.log [concat $exact10 [list $calibration10 "references 0.2 1.0"] $supplies \
+    [list $track10 $both_on10 $sampling10]]
+
+set errors $exact10
+lset errors 6 [line10 7 509 [expr {0.2 + 511.5 * $lsb10}]]
+write adc10_error_2.log [concat $errors [list $calibration10 "references 0.2 1.0"]]
+
+write adc10_garbled_calibration.log [concat $exact10 \
+    [list "calibration ready 2.0405E-06 trim 1.0 0.0 1.0 1.0 1.0 1.0 limit 0.0" "references 0.2 1.0"]]

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# The agreement bench at one corner: the whole converter on transistors (the adc bench's deck, with
-# sar_ctrl in d_cosim) and the model at the same eight source levels. The model takes its
-# parameters from its own circuit runs at this corner, which run beside the converter's transient,
-# and its nominal array, without mismatch draws.
+# The converter bench at one corner: the whole converter on transistors (bench/adc.sp, with sar_ctrl
+# in d_cosim) and the model at the same eight source levels. The model's parameters come from its
+# own circuit runs at this corner, which run beside the converter's transient, and it uses the
+# nominal array without mismatch draws.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure corner_runs.tcl]
@@ -12,7 +12,7 @@ source [file join $here .. measure adc_measure.tcl]
 set conversions 8
 
 proc fail {message} {
-    puts stderr "agree bench: $message"
+    puts stderr "adc bench: $message"
     exit 1
 }
 
@@ -26,7 +26,9 @@ if {[catch {
     set params [corner::parameters]
     corner::finish $job
     set record [adc::read_log [file join $env(SIGNOFF_DIR) adc.log]]
-    lassign [adc::compare $record $conversions] rows
+    lassign [adc::compare $record $conversions] rows worst
+    set power [adc::power $record]
+    set overlaps [adc::overlaps $record]
 
     # MODEL
     set units [concat [dict get $params units] [dict get $params fixed]]
@@ -39,15 +41,16 @@ if {[catch {
 }
 corner::report $params
 
-puts [format "%-10s %-12s %-12s %-8s %-8s %s" conversion source_v ideal transistors model difference]
-set worst 0
+puts [format "%-10s %-12s %-12s %-8s %-11s %-6s %s" conversion source_v sampled_v ideal transistors model difference]
+set differences {}
 foreach row $rows result $results {
     lassign $row index source sampled expected measured
     set code [lindex $result 0]
-    set difference [expr {abs($code - $measured)}]
-    if {$difference > $worst} {
-        set worst $difference
-    }
-    puts [format "%-10d %-12.7f %-12d %-8d %-8d %d" $index $source $expected $measured $code $difference]
+    lappend differences [expr {abs($code - $measured)}]
+    puts [format "%-10d %-12.7f %-12.7f %-8d %-11d %-6d %d" $index $source $sampled $expected $measured $code \
+        [lindex $differences end]]
 }
-puts "code_diff_max = $worst"
+puts "code_error_max = $worst"
+puts "power_uw = [format %.4g $power]"
+puts "overlaps = $overlaps"
+puts "code_diff_max = [tcl::mathfunc::max {*}$differences]"
