@@ -57,9 +57,9 @@ proc convert::check {vin corner limits} {
 # CODE
 # The one conversion of the log as input at the source and at the sampling gates, ideal code and
 # measured code
-proc convert::result {log} {
-    set record [adc::read_log $log]
-    lassign [adc::compare $record 1] rows
+proc convert::result {log {bits 8}} {
+    set record [adc::read_log $log $bits]
+    lassign [adc::compare $record 1 $bits] rows
     lassign [lindex $rows 0] index source sampled expected measured
     return [list $source $sampled $expected $measured]
 }
@@ -67,12 +67,15 @@ proc convert::result {log} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     if {[lindex $argv 0] eq "check"} {
-        if {[llength $argv] != 3} {
-            puts stderr "usage: convert_post.tcl check VIN CORNER"
+        if {[llength $argv] != 3 && [llength $argv] != 4} {
+            puts stderr "usage: convert_post.tcl check VIN CORNER ?LIMITS?"
             exit 1
         }
-        lassign $argv - vin corner
-        if {[catch {convert::check $vin $corner [file join $root signoff sar_adc.limits.toml]} message]} {
+        lassign $argv - vin corner limits
+        if {$limits eq ""} {
+            set limits signoff/sar_adc.limits.toml
+        }
+        if {[catch {convert::check $vin $corner [file join $root $limits]} message]} {
             puts stderr "make sim: $message"
             exit 1
         }
@@ -83,7 +86,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "SIGNOFF_DIR is not set"
         exit 1
     }
-    if {[catch {convert::result [file join $env(SIGNOFF_DIR) run.log]} result]} {
+    # The number of bits, 8 unless given
+    set bits [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
+    if {![string is integer -strict $bits] || $bits < 1} {
+        puts stderr "convert: the number of bits is not a positive whole number: $bits"
+        exit 1
+    }
+    if {[catch {convert::result [file join $env(SIGNOFF_DIR) run.log] $bits} result]} {
         puts stderr "convert: $result"
         exit 1
     }

@@ -153,4 +153,25 @@ test post-no-folder {} -body {
     run_script {}
 } -match glob -result {failed {SIGNOFF_DIR is not set*}}
 
+# TEN BITS
+test result-ten-bits {0.537 V is code 431 of 10 bits, read from a 10-bit line} -body {
+    convert::result [file join $cases convert10_known.log] 10
+} -result {0.537 0.53697 431 429}
+
+test result-ten-bits-read-as-eight {a 10-bit line read as 8 bits fails} -body {
+    convert::result [file join $cases convert10_known.log]
+} -returnCodes error -match glob -result {garbled conversion line*}
+
+test check-ten-bit-limits {the 10-bit converter's corners check the same way} -body {
+    list [convert::check 1.3 ff_1p32V_105C [file join $root signoff sar_adc10.limits.toml]] \
+        [catch {convert::check 1.1 ss_1p08V_m40C [file join $root signoff sar_adc10.limits.toml]}]
+} -result {1.32 1}
+
+test script-bits-garbled {a number of bits that is no whole number stops the post} -body {
+    file mkdir $work
+    file copy -force [file join $cases convert10_known.log] [file join $work run.log]
+    lassign [run_script {ten} $work] status output
+    list $status [lindex [split $output \n] 0]
+} -result {failed {convert: the number of bits is not a positive whole number: ten}}
+
 cleanupTests
