@@ -3,11 +3,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure logic_measure.tcl]
 
-set work [logic::work_folder $root logic_reset $argv]
+if {[catch {logic::design_option $argv sar_ctrl} options]} {
+    puts stderr "reset test: $options"
+    exit 1
+}
+lassign $options design argv
+set work [logic::work_folder $root ${design}_reset $argv]
 
 if {[catch {
-    set log [logic::icarus $work sar_ctrl_reset_tb \
-        [list [file join $root tb sar_ctrl_reset_tb.sv] [file join $root rtl sar_ctrl.sv]]]
+    set log [logic::icarus $work ${design}_reset_tb \
+        [list [file join $root tb ${design}_reset_tb.sv] [file join $root rtl $design.sv]]]
     set counts [logic::summary $log reset_tb {checks unknown wrong}]
     if {[dict get $counts checks] == 0} {
         error "no output was checked"

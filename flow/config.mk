@@ -2,11 +2,13 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 KIT_LIB_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export DESIGN_NAME = sar_ctrl
-export DESIGN_NICKNAME = sar_ctrl
+# DESIGN
+# The control is named on the command line, and its module and RTL file share the name.
+export DESIGN_NAME ?= sar_ctrl
+export DESIGN_NICKNAME = $(DESIGN_NAME)
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_ctrl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/$(DESIGN_NAME).sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -29,6 +31,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
+export PRE_CTS_TCL = $(FLOW_DIR)/buffer_limit.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/buffer_limit.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -4,7 +4,17 @@ set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
 source [file join $root measure logic_measure.tcl]
 
-set work [logic::work_folder $root flow $argv]
+if {[catch {logic::design_option $argv sar_ctrl} options]} {
+    puts stderr "flow: $options"
+    exit 1
+}
+lassign $options design argv
+set env(DESIGN_NAME) $design
+set work [logic::work_folder $root ${design}_flow $argv]
+if {![file exists [file join $root rtl $design.sv]]} {
+    puts stderr "flow: no rtl/$design.sv"
+    exit 1
+}
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "flow: $name is not set"
@@ -35,10 +45,10 @@ file delete -force $orfs
 file mkdir $orfs
 set start [clock seconds]
 run [file join $work flow.log] make -C $env(FLOW_HOME) \
-    DESIGN_CONFIG=[file join $flow_dir config.mk] WORK_HOME=$orfs finish
+    DESIGN_CONFIG=[file join $flow_dir config.mk] DESIGN_NAME=$design WORK_HOME=$orfs finish
 puts "flow: RTL to finished layout in [expr {[clock seconds] - $start}] s"
 
-set results [file join $orfs results ihp-sg13g2 sar_ctrl base]
+set results [file join $orfs results ihp-sg13g2 $design base]
 foreach name {6_final.odb 6_final.v 6_final.spef} {
     if {![file exists [file join $results $name]]} {
         fail "the flow wrote no $name"

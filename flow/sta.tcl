@@ -1,6 +1,6 @@
 read_liberty $::env(FLOW_LIBERTY)
 read_verilog $::env(FLOW_NETLIST)
-link_design sar_ctrl
+link_design $::env(DESIGN_NAME)
 read_sdc [file join [file dirname [info script]] constraint.sdc]
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)

@@ -19,6 +19,19 @@ proc logic::work_folder {root name argv} {
     return [file join $root build $name]
 }
 
+# A command names its design with "-design NAME" before its work folder, else it is DEFAULT.
+# Returns the design and the remaining words.
+proc logic::design_option {argv default} {
+    if {[lindex $argv 0] ne "-design"} {
+        return [list $default $argv]
+    }
+    set design [lindex $argv 1]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $design]} {
+        error "-design takes a module name, not \"$design\""
+    }
+    return [list $design [lrange $argv 2 end]]
+}
+
 proc logic::count {line value} {
     if {![string is integer -strict $value] || $value < 0} {
         error "not a count in line: $line"

@@ -7,8 +7,8 @@ source [file join $root measure logic_measure.tcl]
 set cases [file join $here cases logic]
 set work [makeDirectory logic_benches]
 
-proc reset_counts {control} {
-    set log [logic::icarus $::work reset_tb [list [file join $::root tb sar_ctrl_reset_tb.sv] $control]]
+proc reset_counts {control {design sar_ctrl}} {
+    set log [logic::icarus $::work reset_tb [list [file join $::root tb ${design}_reset_tb.sv] $control]]
     return [logic::summary $log reset_tb {checks unknown wrong}]
 }
 
@@ -37,6 +37,21 @@ test reset-valid-stuck {valid high at each of the eight reset checks} -body {
     set counts [reset_counts [file join $cases sar_ctrl_valid_stuck.sv]]
     list [dict get $counts unknown] [dict get $counts wrong]
 } -result {0 8}
+
+test reset10-clean {the 10-bit control logic passes} -body {
+    set counts [reset_counts [file join $root rtl sar_ctrl10.sv] sar_ctrl10]
+    list [expr {[dict get $counts checks] > 0}] [dict get $counts unknown] [dict get $counts wrong]
+} -result {1 0 0}
+
+test reset10-floating {every output bit checked is floating} -body {
+    set counts [reset_counts [file join $cases sar_ctrl10_floating.sv] sar_ctrl10]
+    list [expr {[dict get $counts unknown] == [dict get $counts checks]}] [dict get $counts wrong]
+} -result {1 0}
+
+test reset10-ready-stuck {ready high at the 19 reset checks, sample high at the 5 first cycles} -body {
+    set counts [reset_counts [file join $cases sar_ctrl10_ready_stuck.sv] sar_ctrl10]
+    list [dict get $counts unknown] [dict get $counts wrong]
+} -result {0 24}
 
 # LOGIC BENCH
 test bench-clean {every input converted, one dropped by the reset late in the trials} -body {

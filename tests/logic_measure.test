@@ -43,6 +43,27 @@ test summary-no-file {} -body {
     logic::read_file [file join $cases not_there.log]
 } -returnCodes error -match glob -result {no file at*}
 
+# DESIGN OPTION
+test design-default {no option, the folder stays} -body {
+    logic::design_option {build/reset} sar_ctrl
+} -result {sar_ctrl build/reset}
+
+test design-named {} -body {
+    logic::design_option {-design sar_ctrl10 build/reset10} sar_ctrl
+} -result {sar_ctrl10 build/reset10}
+
+test design-no-folder {} -body {
+    logic::design_option {-design sar_ctrl10} sar_ctrl
+} -result {sar_ctrl10 {}}
+
+test design-missing {} -body {
+    logic::design_option {-design} sar_ctrl
+} -returnCodes error -result {-design takes a module name, not ""}
+
+test design-path {a path in place of a module} -body {
+    logic::design_option {-design ../rtl/sar_ctrl10.sv} sar_ctrl
+} -returnCodes error -match glob -result {-design takes a module name*}
+
 # STATIC TIMING
 test slack-corner {setup and hold read apart} -body {
     set slack [logic::sta_slack [case sta_corner.log]]
