@@ -5,31 +5,58 @@ CTRL_RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 SEARCH_LIB := $(BUILD)/trip_search_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim cdac layout pex sim test blocks crossings loads offset-split check-ctrl check-tcl check-rules synth-ctrl model clean
+.PHONY: all cosim cosim10 cdac layout pex sim sim10 test blocks crossings loads offset-split check-ctrl check-tcl check-rules synth-ctrl model clean
 
-all: cosim cdac pex model
+all: cosim cosim10 cosim-cal cdac pex model
 
 ADC_RUN := $(BUILD)/signoff/sar_adc.sim.adc/spec/adc/tt_1p20V_27C
+ADC10_RUN := $(BUILD)/signoff/sar_adc10.sim.adc10/spec/adc10/tt_1p20V_27C
 CORNER ?= tt_1p20V_27C
 CONVERT_OUT ?= $(BUILD)/signoff/sim.sim.convert
+CONVERT10_OUT ?= $(BUILD)/signoff/sim10.sim.convert10
 
 # The whole converter at typical, with its code table. With VIN (volts) and optionally CORNER, one
-# conversion of that input beside its ideal code, after the input and corner are checked.
-sim: cosim
+# conversion of that input beside its ideal code, after the input and corner are checked. The
+# converter bench simulates the drawn core's extraction and runs the model, so both are built.
+sim: all
 ifeq ($(strip $(VIN)),)
 	signoff sim signoff/sar_adc.toml adc --corner tt_1p20V_27C
-	@cat $(ADC_RUN)/post.log
+	@cat $(ADC_RUN)/command.log
 else
 	@tclsh bench/convert_post.tcl check '$(strip $(VIN))' '$(CORNER)'
 	signoff sim bench/sim.toml convert --corner $(CORNER) --at vin=$(strip $(VIN)) --out $(CONVERT_OUT)
 	@cat $(CONVERT_OUT)/spec/convert/$(CORNER)_vin_*/post.log
 endif
 
-test: all check-tcl check-rules check-ctrl
+# The same for the 10-bit converter, after its warm-up frame and one calibration pass
+sim10: cosim10 cdac
+ifeq ($(strip $(VIN)),)
+	signoff sim signoff/sar_adc10.toml adc10 --corner tt_1p20V_27C
+	@cat $(ADC10_RUN)/post.log
+else
+	@tclsh bench/convert_post.tcl check '$(strip $(VIN))' '$(CORNER)' signoff/sar_adc10.limits.toml
+	signoff sim bench/sim10.toml convert10 --corner $(CORNER) --at vin=$(strip $(VIN)) --out $(CONVERT10_OUT)
+	@cat $(CONVERT10_OUT)/spec/convert10/$(CORNER)_vin_*/post.log
+endif
+
+# The sign-off runs go side by side, so that the shorter runs fill the cores that the 8-bit run's
+# long tail leaves idle. Each log is printed whole once every run has ended, and any run that
+# fails fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml))
+RUN_LOGS := $(BUILD)/runs
+
+test: all check-tcl check-rules check-ctrl check-ctrl10
 	$(PYTHON_EXE) layout/layout_rules.py $(GDS) sar_core
-	for config in $(filter-out %.limits.toml signoff/wip_%,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@rm -rf $(RUN_LOGS) && mkdir -p $(RUN_LOGS)
+	@status=0; jobs=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > $(RUN_LOGS)/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat $(RUN_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Block benches that no row of the specification binds, at every corner. Outside CI.
 blocks:
@@ -55,11 +82,15 @@ check-tcl: model cosim
 check-rules:
 	$(PYTHON_EXE) -m unittest tests/test_layout_rules.py
 
-# The array netlist is generated; this fails when the committed copy is stale.
+# The array netlists are generated; this fails when a committed copy is stale.
 cdac:
 	@mkdir -p $(BUILD)
 	tclsh spice/cdac.tcl $(BUILD)/cdac.spice
 	cmp $(BUILD)/cdac.spice spice/cdac.spice
+	tclsh spice/cdac.tcl -bits 10 $(BUILD)/cdac10.spice
+	cmp $(BUILD)/cdac10.spice spice/cdac10.spice
+	tclsh spice/cdac.tcl -trim $(BUILD)/trim_dac.spice
+	cmp $(BUILD)/trim_dac.spice spice/trim_dac.spice
 
 # DRAWN CORE
 # The layout script reads its sizes from the core's netlists. Magic's extraction of it, with the
@@ -117,10 +148,69 @@ $(COSIM_LIB): $(CTRL_RTL)
 $(SEARCH_LIB): bench/trip_search.sv
 	$(call vlnggen,bench/trip_search.sv,$(BUILD)/search_cosim,$@)
 
+# The calibration benches' controller: the 10-bit control with one pass, then the same search
+CAL_LIB := $(BUILD)/cal_search_cosim.so
+CAL_RTL := rtl/sar_ctrl10.sv bench/cal_search.sv
+
+.PHONY: cosim-cal cal-sweep
+
+cosim-cal: $(CAL_LIB)
+
+$(CAL_LIB): $(CAL_RTL)
+	$(call vlnggen,$(CAL_RTL),$(BUILD)/cal_cosim,$@)
+
+# Offset of 40 mismatch samples at tt process, at 1.08 V and -40 C and at 1.32 V and 105 C with the
+# trim at its mid code, and the two samples with the largest drift. Outside CI.
+cal-sweep: cosim-cal cdac
+	tclsh studies/cal_sweep.tcl
+
 check-ctrl: $(COSIM_LIB)
 	cd tests/cases && ngspice -b ctrl_cosim.sp > $(CURDIR)/$(BUILD)/ctrl_cosim.log 2>&1; \
 	  status=$$?; cat $(CURDIR)/$(BUILD)/ctrl_cosim.log; test $$status -eq 0
 	grep -q '^ctrl_cosim: PASS' $(BUILD)/ctrl_cosim.log
+
+# 10-BIT CONTROL
+# The product's library averages 32 calibration passes. The transistor benches take the one-pass
+# library, since a silent circuit gives the same code in every pass.
+CTRL10_LIB := $(BUILD)/sar_ctrl10_cosim.so
+CTRL10_RTL := rtl/sar_ctrl10.sv rtl/sar_ctrl10_cosim.sv
+CTRL10_ONE_PASS_LIB := $(BUILD)/sar_ctrl10_one_pass_cosim.so
+CTRL10_ONE_PASS_RTL := rtl/sar_ctrl10.sv bench/sar_ctrl10_one_pass_cosim.sv
+
+.PHONY: check-ctrl10 tb-ctrl10 synth-ctrl10
+
+cosim10: $(CTRL10_LIB) $(CTRL10_ONE_PASS_LIB)
+
+$(CTRL10_LIB): $(CTRL10_RTL)
+	$(call vlnggen,$(CTRL10_RTL),$(BUILD)/cosim10,$@)
+
+$(CTRL10_ONE_PASS_LIB): $(CTRL10_ONE_PASS_RTL)
+	$(call vlnggen,$(CTRL10_ONE_PASS_RTL),$(BUILD)/cosim10_one_pass,$@)
+
+# One Verilator library a deck, since a second instance crashes ngspice-45 at setup
+check-ctrl10: $(CTRL10_LIB) $(CTRL10_ONE_PASS_LIB) tb-ctrl10
+	for deck in ctrl10_cosim ctrl10_one_pass_cosim; do \
+	  (cd tests/cases && ngspice -b $$deck.sp > $(CURDIR)/$(BUILD)/$$deck.log 2>&1); \
+	  status=$$?; grep -v '^level\|^when ' $(BUILD)/$$deck.log; test $$status -eq 0 || exit 1; \
+	  grep -q "^$$deck: PASS" $(BUILD)/$$deck.log || exit 1; \
+	done
+
+# The self-checking bench in Icarus, with the product's pass count and with one pass
+CTRL10_TB_DIR := $(BUILD)/ctrl10_tb
+
+tb-ctrl10:
+	@mkdir -p $(CTRL10_TB_DIR)
+	for passes in 32 1; do \
+	  log=$(CTRL10_TB_DIR)/passes_$$passes.log; \
+	  iverilog -g2012 -Psar_ctrl10_tb.PASSES=$$passes -o $(CTRL10_TB_DIR)/passes_$$passes.vvp \
+	    tb/sar_ctrl10_tb.sv rtl/sar_ctrl10.sv || exit 1; \
+	  vvp -n $(CTRL10_TB_DIR)/passes_$$passes.vvp > $$log 2>&1; \
+	  grep '^ctrl10_tb: \(miss\|FAILED\|noisy\)\|passed,' $$log; \
+	  grep -q '^ctrl10_tb: done' $$log && grep -q '^[0-9]* passed, 0 failed' $$log || exit 1; \
+	done
+
+synth-ctrl10:
+	yosys -q -p "read_slang rtl/sar_ctrl10.sv; synth -top sar_ctrl10; stat"
 
 # REAL-NUMBER MODEL
 MODEL_DIR := $(BUILD)/model
