@@ -229,3 +229,105 @@ waveforms. No serious fault was found. The two minor findings are mended.
        and -0.44 mV where it falls; model DNL 0.234, 0.219 and 0.250 LSB, agreement 0 LSB, CI run
        of commit 803d416.
 
+
+Review of the 10-bit plan
+-------------------------
+
+The plan of the 10-bit converter with its start-up offset calibration was reviewed by reading and
+arithmetic against the 8-bit converter's figures, and then its revised rows once more. Each finding
+is worked into the design. Figures come from the schematic of the 10-bit converter (nothing of it
+is drawn yet) in the CI run named in the note "CI time", unless the row says otherwise. Rows that
+need the drawn 10-bit core or the 10-bit model say that they have not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The 8-bit extraction adds 1.56 % to the MSB group and 1.6 % to 2.0 % to the others. The same
+       per-unit difference on 512 units makes code 511 narrow by about 0.57 LSB, against the 0.5 LSB
+       DNL row.
+     - high
+     - Every group's wiring to the top plate must be the same per unit within about 0.02 %. The
+       schematic's estimated bus coupling is 0.33 fF a unit in every group (sar_core10), and a
+       32 by 32 array is to be extracted before the unit is frozen.
+     - Not run yet: the model on the extracted array without mismatch (|DNL| under 0.15 LSB at codes
+       255, 511 and 767) needs the drawn 10-bit core and the 10-bit model. Both stand in
+       signoff/pending.
+   * - T2
+     - The bootstrap capacitors of both top-plate switches are empty after reset, so a calibration
+       pass in the first frame can end at either end of the trim range.
+     - high
+     - One warm-up frame after every reset before the first pass, in sar_ctrl10. It is a pass whose
+       code is dropped, so the first counted pass starts with no plate step.
+     - The control's own bench (``make check-ctrl10``): the same trim code (51) whether or not the
+       first frame after reset answers q high throughout. adc10 bench: top plate and hold start at
+       0.3 V and 0.9 V, and the codes after the warm-up frame and the pass are exact (RESULT_T2).
+   * - T3
+     - One 5.2 kOhm sampling gate on the 5.8 pF of b9 with the 1 kOhm source was estimated to leave
+       a full-scale hop 0.46 LSB off at the end of the 281 ns track.
+     - high
+     - A second sampling gate on b9, so its time constant per unit matches b8's. One gate already
+       settles to 0.014 LSB in a scratch run, because the gates are far below their 5.2 kOhm worst
+       near the ends of the range, where the hop settles, and the source on the whole array
+       dominates.
+     - track10 bench at ss, 1.08 V and -40 C: RESULT_T3. adc10 bench with its inputs in full-scale
+       hops at every corner.
+   * - T4
+     - The residual-offset budget filled the 0.5 LSB window and had no drift term, while the
+       comparator's noise at ff already makes code-centre inputs read a neighbour in about 14 % of
+       conversions, and a 5 mV offset drifts with the pair's overdrive as the die warms.
+     - medium
+     - 32 averaged passes in sar_ctrl10, a cal_drift row for a sample calibrated at one end of the
+       supply and temperature range and used at the other, and a background refresh of the trim if
+       that row fails.
+     - cal bench: RESULT_T4_CAL. cal_drift bench: RESULT_T4_DRIFT. The offset drift of 40 samples is
+       in the note "Calibration sweep". The background refresh is not built, because cal_drift
+       meets its row.
+   * - T5
+     - A 1.14 um square trim unit is 1.2996 um2, under the kit's 1.3 um2 MIM minimum.
+     - low
+     - 1.15 um units (1.3225 um2, about 2.2 fF, a step near 0.17 mV).
+     - Not run yet: DRC of the drawn 10-bit core, which stands in signoff/pending.
+   * - U1
+     - At ff the comparator's noise is about 1.6 trim steps rms, and each pass truncates, so the
+       average of 32 passes sits half a step low and can round to k - 1, leaving 1.84 steps.
+     - medium
+     - sar_ctrl10 adds half a step before rounding: T = floor((sum + N) / N), saturated at 127, and 0
+       while the sum is under N/2.
+     - The control's own bench: offsets of k + 0.1 and k + 0.9 steps without noise give k + 1 for k
+       of 1, 20, 63, 64, 100 and 125; with 1.5 steps of noise and 32 passes over 100 seeds the mean
+       residual is -0.060 steps at 60.1 and +0.030 steps at 60.9. The logic10 row around the model
+       stands in signoff/pending.
+   * - U2
+     - Two random samples sit near one sigma and cannot show the drift of a 3 sigma part, and the
+       control had no way to carry a cold code into a hot run.
+     - high
+     - ``trim_use`` and ``trim_in`` load a stored code at reset and skip the passes. cal_drift runs
+       two transients a direction on the two samples of the 40-sample sweep with the largest drift,
+       their seeds fixed in the bench.
+     - cal_drift bench: RESULT_U2. ``make cal-sweep`` over 40 samples, recorded in the note
+       "Calibration sweep". The control's own bench loads 37, 0 and 127.
+   * - U3
+     - A wiring difference of 0.07 fF a unit between t6's bus and the small groups' makes the step
+       from 63 to 64 about three steps wide, and a search cannot land inside it.
+     - medium
+     - The wiring rule of T1 holds for the trim groups too, within about 0.01 fF a unit. The
+       schematic's estimated trim bus coupling to hold is 0.15 fF a unit in every group.
+     - Not run yet: the widest step of the extracted trim array in the model needs the drawn core
+       and the model, both in signoff/pending. RESULT_U3
+   * - U4
+     - An offset 0.1 step inside the low end makes most passes clamp at 0 and raises cal_limit
+       inside the range, and half a step beyond the top the flag stays low.
+     - medium
+     - cal_limit must rise for every offset whose residual would exceed 0.5 LSB and stay low for
+       every offset more than two steps inside the range. sar_ctrl10 raises it when the averaged
+       code ends at 0 or 127.
+     - The control's own bench: offsets of -20, 0.1, 0.9, 126.5, 127.5 and 160 steps raise it, 2.1
+       and 124.9 do not. Not run yet: model10_cal over 100 draws spread over the trim range, which
+       stands in signoff/pending.

@@ -222,3 +222,35 @@ Sign-off runs
   folder under a fixed name and deletes it after loading, so two runs at once delete each
   other's files. The layout rule now gives each build folder its own temporary folder
   (``TMPDIR``), and two copies built their layouts at once without a stop.
+
+Aubit-10 blocks
+---------------
+
+- The planted array-weights fault stopped applying once the array generator held one weight table
+  a width (8 and 10 bits and the trim array), because the patch's context lines changed. The
+  hunk was written again against the new tables. On a copy it applies with ``patch --dry-run``,
+  and the patched generator writes the same netlist as the first patch did (b5 of 16 units, b4 of
+  32).
+- A test stand-in that put a regular-expression back-reference into its replacement wrote a
+  literal ``\1`` into the stand-in netlist, because the helper inserts replacements as text. The
+  track10 tests replace whole lines.
+- A deck run by hand with ngspice outside signoff stopped with "Unable to find definition of
+  model ... psp": the kit's OSDI models are loaded by the ``.spiceinit`` that signoff writes into
+  its run folder, so a hand run needs that file beside the deck.
+
+sar_ctrl10
+----------
+
+- A single 44-bit output port of the d_cosim wrapper gave wrong values on bits 32 to 43, and the
+  reset state failed (sample, sample_top and ref_hi_n read low). The Verilator shim of ngspice-45
+  reads each port bit with a 32-bit shift. Each wrapper now has two output ports of 23 and 21
+  bits. Verilator keeps ports of one width class in declaration order, so d_cosim sees the 44
+  nodes in the same order.
+- A second Verilator d_cosim instance in one deck crashed ngspice-45 during setup ("Duplicate
+  value 1 in cm_irreversible()", then a segmentation fault), with the same library or two
+  different ones. Each library is checked in a deck of its own.
+- A ``//`` comment that began with the word Verilator was read as a Verilator pragma
+  (BADVLTPRAGMA) and the library build stopped. The comment was reworded.
+- d_cosim outputs sit at 0 until the first clock or reset edge, so every PMOS gate of the drivers
+  reads as on for the first 10 ns of a run. The converter benches start with the top plate and
+  hold free (uic) and let the warm-up frame settle them.
