@@ -15,7 +15,9 @@ inverters drive the bottom plates to VREFH or VREFL, and the control logic ``sar
 every analog control through a kit buffer (sg13g2_buf_1) on ``dvdd``.
 
 Unless a line says otherwise, every figure comes from ``signoff run signoff/sar_adc.toml`` in the
-full CI run of commit 803d416 (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), with the
+full CI run of commit 803d416 (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS; the CI run
+of commit 4a98417, in which one bench gives the codes, power and agreement, gave every figure to
+the digit again), with the
 core (array, hold, both top-plate switches and comparator) drawn and extracted (Magic,
 capacitance only) and the sampling gates, reference drivers and control buffers simulated as
 schematic with estimated wire loads. We call that source "extracted core" below. The model rows come from the model, with its
@@ -127,7 +129,7 @@ offset_sigma_stretch       2 mV (stretch)         1.83 mV         n/a           
 model_dnl                  0.5 LSB                0.234 LSB       0.219 LSB       0.250 LSB       0.25 LSB  model                model
 model_missing_codes        0                      0               0               0               0         model                model
 model_sndr                 48 dB min (stretch)    49.65 dB        49.76 dB        49.51 dB        1.51 dB   model                model
-model_agreement            1 LSB                  0 LSB           0 LSB           0 LSB           1 LSB     model, extracted     agree
+model_agreement            1 LSB                  0 LSB           0 LSB           0 LSB           1 LSB     model, extracted     adc
                                                                                                             core
 oxide_stress (our own)     1.65 V                 1.39 V          1.42 V          1.38 V          0.23 V    extracted core       stress
 =========================  =====================  ==============  ==============  ==============  ========  ===================  ==========
@@ -218,9 +220,10 @@ get 1.6 % to 2.0 %, so without any mismatch code 127 is 0.14 LSB narrow at tt (0
 0.15 at ff, from the extracted netlist alone). Mismatch and noise add the rest. The wiring figures
 are Magic's capacitance extraction of the drawn array.
 
-The agree bench (bench/agree_bench.tcl) runs the adc bench's deck on the transistors and the
-model with its nominal array at the same eight source levels, each with its own circuit runs at
-the corner. Both gave the same codes at every corner (5, 250, 42, 213, 85, 171, 127 and 128).
+The adc bench (bench/adc_bench.tcl) runs the converter's deck on the transistors once a corner,
+and the model with its nominal array at the same eight source levels, with the model's own
+circuit runs at the corner beside the converter's transient. Both gave the same codes at every
+corner (5, 250, 42, 213, 85, 171, 127 and 128).
 
 Power
 -----

@@ -236,7 +236,7 @@ Review of the 10-bit plan
 The plan of the 10-bit converter with its start-up offset calibration was reviewed by reading and
 arithmetic against the 8-bit converter's figures, and then its revised rows once more. Each finding
 is worked into the design. Figures come from the schematic of the 10-bit converter (nothing of it
-is drawn yet) in the CI run named in the note "CI time", unless the row says otherwise. Rows that
+is drawn yet) in the CI run of commit 4a98417, unless the row says otherwise. Rows that
 need the drawn 10-bit core or the 10-bit model say that they have not run yet.
 
 .. list-table::
@@ -267,7 +267,8 @@ need the drawn 10-bit core or the 10-bit model say that they have not run yet.
        code is dropped, so the first counted pass starts with no plate step.
      - The control's own bench (``make check-ctrl10``): the same trim code (51) whether or not the
        first frame after reset answers q high throughout. adc10 bench: top plate and hold start at
-       0.3 V and 0.9 V, and the codes after the warm-up frame and the pass are exact (RESULT_T2).
+       0.3 V and 0.9 V, and the codes after the warm-up frame and the pass are exact at tt, ss and ff, with trim code 63
+       at every corner.
    * - T3
      - One 5.2 kOhm sampling gate on the 5.8 pF of b9 with the 1 kOhm source was estimated to leave
        a full-scale hop 0.46 LSB off at the end of the 281 ns track.
@@ -276,7 +277,7 @@ need the drawn 10-bit core or the 10-bit model say that they have not run yet.
        settles to 0.014 LSB in a scratch run, because the gates are far below their 5.2 kOhm worst
        near the ends of the range, where the hop settles, and the source on the whole array
        dominates.
-     - track10 bench at ss, 1.08 V and -40 C: RESULT_T3. adc10 bench with its inputs in full-scale
+     - track10 bench at ss, 1.08 V and -40 C: 0.0084 LSB against 0.1 LSB. adc10 bench with its inputs in full-scale
        hops at every corner.
    * - T4
      - The residual-offset budget filled the 0.5 LSB window and had no drift term, while the
@@ -286,9 +287,11 @@ need the drawn 10-bit core or the 10-bit model say that they have not run yet.
      - 32 averaged passes in sar_ctrl10, a cal_drift row for a sample calibrated at one end of the
        supply and temperature range and used at the other, and a background refresh of the trim if
        that row fails.
-     - cal bench: RESULT_T4_CAL. cal_drift bench: RESULT_T4_DRIFT. The offset drift of 40 samples is
-       in the note "Calibration sweep". The background refresh is not built, because cal_drift
-       meets its row.
+     - cal bench after one pass: residual 0.05, 0.15, 0.35 and 0.05 LSB on four samples at tt, and
+       0.15, 0.25 and 0.24 LSB on seed 5 at tt, ss and ff, against 0.5 LSB. cal_drift bench:
+       0.85 LSB, over its 0.5 LSB row. The 40-sample sweep (note "Offset drift of the 10-bit
+       converter") gives a drift sigma of 0.33 LSB that does not follow the offset, so the
+       overdrive term was not the one to budget. The background refresh of the trim, is not built, and the row stands in signoff/pending.
    * - T5
      - A 1.14 um square trim unit is 1.2996 um2, under the kit's 1.3 um2 MIM minimum.
      - low
@@ -311,8 +314,11 @@ need the drawn 10-bit core or the 10-bit model say that they have not run yet.
      - ``trim_use`` and ``trim_in`` load a stored code at reset and skip the passes. cal_drift runs
        two transients a direction on the two samples of the 40-sample sweep with the largest drift,
        their seeds fixed in the bench.
-     - cal_drift bench: RESULT_U2. ``make cal-sweep`` over 40 samples, recorded in the note
-       "Calibration sweep". The control's own bench loads 37, 0 and 127.
+     - cal_drift bench on seeds 1 and 14: codes 59 and 62 (seed 1) and 51 and 54 (seed 14) at the
+       cold and hot ends, residuals -0.66 and +0.85 LSB (seed 1) and -0.56 and +0.75 LSB (seed 14)
+       with the other end's code loaded, so the row is missed (see T4). ``make cal-sweep`` over 40
+       samples, recorded in the note "Offset drift of the 10-bit converter". The control's own
+       bench loads 37, 0 and 127.
    * - U3
      - A wiring difference of 0.07 fF a unit between t6's bus and the small groups' makes the step
        from 63 to 64 about three steps wide, and a search cannot land inside it.
@@ -320,7 +326,8 @@ need the drawn 10-bit core or the 10-bit model say that they have not run yet.
      - The wiring rule of T1 holds for the trim groups too, within about 0.01 fF a unit. The
        schematic's estimated trim bus coupling to hold is 0.15 fF a unit in every group.
      - Not run yet: the widest step of the extracted trim array in the model needs the drawn core
-       and the model, both in signoff/pending. RESULT_U3
+       and the model, both in signoff/pending. The cal bench with the trim loaded at 63 and at 64 was
+       not run.
    * - U4
      - An offset 0.1 step inside the low end makes most passes clamp at 0 and raises cal_limit
        inside the range, and half a step beyond the top the flag stays low.

@@ -254,3 +254,32 @@ sar_ctrl10
 - d_cosim outputs sit at 0 until the first clock or reset edge, so every PMOS gate of the drivers
   reads as on for the first 10 ns of a run. The converter benches start with the top plate and
   hold free (uic) and let the warm-up frame settle them.
+
+Calibration benches
+-------------------
+
+- The first calibration controller had one 46-bit output vector. The d_cosim shim of ngspice-45
+  drops every bit above 31, so sample, sample_top and every ref_hi_n read low, each driver had both
+  devices on, about 3.2 mA ran through VREFL's 20 Ohm (VREFL sat at 0.264 V), and calibration ended
+  at code 127 with cal_limit high. The controller now has two 23-bit output ports, as the
+  control's own wrappers do.
+- ``signoff sim`` without ``-j`` starts every run at once, and with several corners listed it draws
+  the samples at every listed corner, not only at the row's. The calibration runs are started with
+  ``-j`` and the sample runs at tt alone.
+- cal_drift misses its row: 0.85 LSB against 0.5 in the CI run of commit 4a98417. The drift budget
+  took the offset's drift to scale with the offset through the input pair's overdrive, and chose
+  the samples with the largest offsets. The 40-sample sweep shows a drift of its own, sigma
+  0.33 LSB, that does not follow the offset (correlation -0.07), so the worst samples drift by
+  0.65 to 0.89 LSB whatever their offset. The fix is the background refresh of the trim, not built
+  yet.
+
+sar_ctrl10 flow
+---------------
+
+- The first flow of the 10-bit control stopped at clock-tree synthesis with "RSZ-0060 Max buffer
+  count reached". At the fast corner, under the clock's 0.25 ns uncertainty, 97 flops and outputs
+  miss hold, and meeting the 0.2 ns margin takes 141 buffers, about 28 % of the instances, while
+  the resizer stops at 20 %. flow/buffer_limit.tcl raises the limit to 40 % through the flow's
+  PRE_CTS_TCL and PRE_GLOBAL_ROUTE_TCL hooks. It wraps a procedure of the flow scripts by name,
+  so a new flow version can break it. The 8-bit control needs 53 buffers and its figures did not
+  move.
