@@ -175,7 +175,7 @@ check-ctrl: $(COSIM_LIB)
 CTRL10_LIB := $(BUILD)/sar_ctrl10_cosim.so
 CTRL10_RTL := rtl/sar_ctrl10.sv rtl/sar_ctrl10_cosim.sv
 CTRL10_ONE_PASS_LIB := $(BUILD)/sar_ctrl10_one_pass_cosim.so
-CTRL10_ONE_PASS_RTL := rtl/sar_ctrl10.sv bench/sar_ctrl10_one_pass_cosim.sv
+CTRL10_ONE_PASS_RTL := $(CTRL10_RTL) bench/sar_ctrl10_one_pass_cosim.sv
 
 .PHONY: check-ctrl10 tb-ctrl10 synth-ctrl10
 

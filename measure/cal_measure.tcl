@@ -169,23 +169,7 @@ proc cal::residual {record bits} {
     set search [dict get $record search]
     search::check $search
     set lsb [expr {([dict get $record high] - [dict get $record low]) / $codes}]
-    set below ""
-    set above ""
-    set count 0
-    foreach evaluation [dict get $search evaluations] {
-        if {[dict get $evaluation phase] ne "after_low"} {
-            continue
-        }
-        incr count
-        set level [dict get $evaluation level]
-        if {[dict get $evaluation high]} {
-            if {$above eq "" || $level < $above} {
-                set above $level
-            }
-        } elseif {$below eq "" || $level > $below} {
-            set below $level
-        }
-    }
+    lassign [search::bracket [dict get $search evaluations] after_low level] count below above
     if {$count != $bits} {
         error "$count levels searched, not $bits: the search did not end"
     }

@@ -52,28 +52,36 @@ proc search::read_log {text} {
     return [dict create threshold $half evaluations $evaluations]
 }
 
+# The bracket of one search (after_low or after_high): how many levels it searched, the highest
+# value of key (input or level) decided low and the lowest decided high, each empty where no
+# level decided that way.
+proc search::bracket {evaluations which key} {
+    set below ""
+    set above ""
+    set count 0
+    foreach evaluation $evaluations {
+        if {[dict get $evaluation phase] ne $which} {
+            continue
+        }
+        incr count
+        set value [dict get $evaluation $key]
+        if {[dict get $evaluation high]} {
+            if {$above eq "" || $value < $above} {
+                set above $value
+            }
+        } elseif {$below eq "" || $value > $below} {
+            set below $value
+        }
+    }
+    return [list $count $below $above]
+}
+
 # Trip point of one search (after_low or after_high) in top-minus-hold volts: the middle of the
 # highest searched level decided low and the lowest one decided high, with their distance as the
 # resolution.
 proc search::trip {record which} {
     variable bits
-    set below ""
-    set above ""
-    set count 0
-    foreach evaluation [dict get $record evaluations] {
-        if {[dict get $evaluation phase] ne $which} {
-            continue
-        }
-        incr count
-        set input [dict get $evaluation input]
-        if {[dict get $evaluation high]} {
-            if {$above eq "" || $input < $above} {
-                set above $input
-            }
-        } elseif {$below eq "" || $input > $below} {
-            set below $input
-        }
-    }
+    lassign [bracket [dict get $record evaluations] $which input] count below above
     if {$count != $bits} {
         error "$count levels searched $which, not $bits: the search did not end"
     }

@@ -1,5 +1,7 @@
-// d_cosim wrapper of sar_ctrl10 with the product's 32 calibration passes.
-module sar_ctrl10_cosim (
+// d_cosim wrapper of sar_ctrl10, by default with the product's 32 calibration passes.
+module sar_ctrl10_cosim #(
+  parameter int PASSES = 32
+) (
   input  logic [10:0] inputs,    // clk rst_n cmp trim_use trim_in[6:0]
   output logic [22:0] outputs_high,  // outputs[43:21]: sample sample_top ref_hi_n[9:0] ref_lo[10:0]
   output logic [20:0] outputs_low    // outputs[20:0]: trim[6:0] clk_cmp code[9:0] valid ready cal_limit
@@ -13,7 +15,7 @@ module sar_ctrl10_cosim (
   assign outputs_high = outputs[43:21];
   assign outputs_low  = outputs[20:0];
 
-  sar_ctrl10 #(.PASSES(32)) core (
+  sar_ctrl10 #(.PASSES(PASSES)) core (
     .clk        (inputs[10]),
     .rst_n      (inputs[9]),
     .cmp        (inputs[8]),
