@@ -124,7 +124,9 @@ as if active high fails the reset test (64 wrong outputs).
 These figures equal those of the earlier CI runs of commits 803d416 and 20ee17e to the digit. The
 adc bench now runs the converter's transient once a corner and the model beside it, so codes,
 power and agreement come from one bench. CI took 25.7 minutes of wall time and 166.6 CPU minutes
-on 8 cores with both converters (the note "CI time" lists every run's minutes). The notes in doc/
+on 8 cores with both converters, and 27.9 minutes and 181.7 CPU minutes in a later run of commit
+f80fceb with the same figures on a machine about a tenth slower, over the 180 CPU minutes allowed
+(the note "CI time" lists every run's minutes). The notes in doc/
 hold the rest, each figure with its run: the comparator sizing note (the unit
 sweep that chose the 46 fF unit, the split offset run, the noise estimate of about 0.21 mV rms at
 the comparator), the block figures, the crossings, wire loads and oxide stress note, the design
@@ -133,8 +135,9 @@ review table and the failure notes.
 Every row of the specification is built and met. signoff/pending, which CI prints, holds the open
 items. For the 8-bit converter that is the core's LVS, which stays open because the sign-off tool
 refuses the kit's isolbox device in a schematic; the match that `make pex` runs on the core less
-its two isolated wells stands in for it, so the core's configuration ends SIGNOFF OPEN. The other
-rows are those of the 10-bit converter (below).
+its two isolated wells stands in for it, so the core's configuration ends SIGNOFF OPEN. CI's CPU
+time, which met its budget in one run and missed it by 1.7 minutes in the next, is another. The
+other rows are those of the 10-bit converter (below).
 
 ## Aubit-10
 
