@@ -12,7 +12,7 @@ an empty HOME and CI=true, on 8 cores. It ended green in 25.7 minutes of wall ti
 minutes (user plus system time of all that ``.ci/run`` started, which ``.ci/run`` prints at its
 end). A second CI run, of commit f80fceb (one d_cosim wrapper of the 10-bit control and one
 search bracket in the measurement code, no circuit or bench changed), gave every figure to the
-digit again and took 27.9 minutes and 181.7 CPU minutes, one and a half over the budget. Every
+digit again and took 27.9 minutes and 181.7 CPU minutes, 1.7 over the budget. Every
 run in it took about a tenth longer, the unchanged 8-bit benches as much as the 10-bit ones, so
 the machine's own speed moved by that much. The budget therefore holds with no room, and
 ``ci:cpu_minutes`` stands in signoff/pending. The tables below are from the first run. Earlier runs with the 8-bit converter alone took 19.5 and 23.8 minutes and 115.1 and 137.5
