@@ -140,12 +140,12 @@ the step from the smaller side, and both u48 points were run again.
 
 The kick stays near 4.5 mV at ff at every point, so the ratio of pair area to unit capacitance
 holds it as expected. We chose u48 with the tail scaled with the pair (18 um / 0.5 um pair,
-0.45 um / 0.6 um tail). It is the only point that meets the 2 mV stretch row on the schematic,
-with the ff peak at 4.50 mV and the decision at ss at 2.0 ns. The narrow tail saves 0.06 mV of
-kick but doubles the decision time, because three times the drain capacitance now hangs on the
-same current. The stretch costs about 2.5 times the reference charge (9.7 uW against 3.9 uW at
-tt, still a third of the 30 uW limit) and about 1.9 times the array's area (23,200 um2 against
-12,300 um2). The hold grows with the array to 16 units of 22.4 um.
+0.45 um / 0.6 um tail). It is the only point whose 40-sample offset sigma came under 2 mV on the
+schematic, with the ff peak at 4.50 mV and the decision at ss at 2.0 ns. The narrow tail saves
+0.06 mV of kick but doubles the decision time, because three times the drain capacitance now hangs
+on the same current. The larger unit costs about 2.5 times the reference charge (9.7 uW against
+3.9 uW at tt, still a third of the 30 uW limit) and about 1.9 times the array's area (23,200 um2
+against 12,300 um2). The hold grows with the array to 16 units of 22.4 um.
 
 Results at the chosen point
 ---------------------------

@@ -125,7 +125,7 @@ power                      30 uW                  12.88 uW        n/a           
 kickback                   6 mV                   3.50 mV         2.47 mV         4.75 mV         1.25 mV   extracted core       kickback
 decision_time              10 ns                  n/a             3.93 ns         n/a             6.07 ns   extracted core       decision
 offset_sigma               4 mV, 40 samples       1.83 mV         n/a             n/a             2.17 mV   extracted core       offset
-offset_sigma_stretch       2 mV (stretch)         1.83 mV         n/a             n/a             0.17 mV   extracted core       offset
+offset_sigma_stretch       2 mV (stretch)         1.83 mV         n/a             n/a             not met   extracted core       offset
 model_dnl                  0.5 LSB                0.234 LSB       0.219 LSB       0.250 LSB       0.25 LSB  model                model
 model_missing_codes        0                      0               0               0               0         model                model
 model_sndr                 48 dB min (stretch)    49.65 dB        49.76 dB        49.51 dB        1.51 dB   model                model
@@ -142,7 +142,9 @@ oxide_stress (our own)     1.65 V                 1.39 V          1.42 V        
   asks for the offset row on the schematic; the sign-off simulates the extracted core, with
   mismatch drawn from the kit's models on its devices. The offset of each sample is the
   comparator's trip point after a low decision, found by a search of VREFL to 0.062 mV; the 40
-  samples have a mean of -0.27 mV.
+  samples have a mean of -0.27 mV. A 40-sample sigma spreads by about 11 % at one standard
+  deviation. The comparator fixture's 40 schematic samples give 2.02 mV ("StrongARM comparator
+  sizing", section "Split offset run"), and a larger sample also fails the 2 mV stretch row.
 - The oxide_stress figure is the worst over 1.08 V and 1.32 V and over -40 C and 105 C at each
   process corner (worst of all at ss, 1.32 V and 105 C). The limit is the thin-oxide maximum of
   the SG13G2 Process Specification (section 2.1).
@@ -347,8 +349,8 @@ first conversion after reset, which ``valid`` never flags.
 Not met or not measured
 -----------------------
 
-Every row is met at every corner it names, including both stretch rows (offset sigma and model
-SNDR). One item stands open, in the project's list of open items:
+Every binding row is met at every corner it names. Of the two stretch rows, model SNDR is met and
+offset sigma is not. One item stands open, in the project's list of open items:
 
 - LVS of the drawn core: the sign-off tool refuses the kit's isolbox device in a schematic. The
   match that ``make pex`` runs on the core less its two isolated wells, and a check that each
