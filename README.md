@@ -94,7 +94,7 @@ fixture (3.84, 2.63, 5.13 mV at tt, ss, ff); its LVS item is open as a tool limi
 | kickback | 6 mV at every corner, extracted | 3.50, 2.47, 4.75 mV at tt, ss, ff | extracted core | `kickback` at each corner |
 | decision_time | 10 ns at ss, extracted | 3.93 ns | extracted core | `decision` at ss_1p08V_m40C |
 | offset_sigma | 4 mV sigma, 40 samples at tt | 1.83 mV | extracted core | `offset` at tt_1p20V_27C, 40 samples |
-| offset_sigma_stretch | 2 mV (stretch) | 1.83 mV on these 40 samples, not met: the comparator fixture's 40 schematic samples give 2.02 mV, and a larger sample fails it too | extracted core | as above |
+| offset_sigma_stretch | 2 mV (stretch) | 1.83 mV on these 40 samples, not met: the comparator fixture's 40 schematic samples give 2.02 mV (`make offset-split`), and a larger sample fails it too | extracted core | as above |
 | oxide_stress (our own) | 1.65 V at every corner and crossing | 1.42 V worst (ss, 1.32 V, 105 C) | extracted core | `stress` at each corner, 1.08 V and 1.32 V, -40 C and 105 C |
 | model_dnl | 0.5 LSB, worst of 100 draws, every corner | 0.234, 0.219, 0.250 LSB at tt, ss, ff | model | `model` at each corner |
 | model_missing_codes | 0 | 0, 0, 0 | model | `model` at each corner |
